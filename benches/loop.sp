@@ -1,0 +1,53 @@
+VILMO loop gain by injection at FB
+* ---------------------------------------------------------------------------
+* loop.sp   loop gain, broken between the divider and FB
+* ---------------------------------------------------------------------------
+.include ../spice/vilmo.spice
+.include fixture.spice
+
+.param iload=5m
+
+* blocks connected as in the vilmo top level, with vinject in the FB wire
+xea       vin  0  vref  fb     pg     nbias  nboost  vilmo_ea
+xpass     vin  0  pg    vout   nbias  enb            vilmo_pass
+xdiv      vout fb_div   0                            vilmo_divider
+xbias     vin  0  ibias en     enb    nbias  nboost  vilmo_bias
+xen       vin  0  en    enb    pg     vout           vilmo_enable
+vinject   fb   fb_div   dc 0   ac 1
+iinject   0    fb       dc 0   ac 0
+
+* EN held high
+vendrive  enb_drive  0   dc 0
+vload_set load_set   0   dc {iload}
+
+.control
+save vout fb fb_div vinject#branch
+
+* operating point, checked against regulation before the sweep
+op
+let vout_op = v(vout)
+if abs(vout_op - 1.40) > 0.07
+  echo "error: operating point VOUT = $&vout_op V is not regulated"
+  quit 1
+end
+
+* voltage and current injection, combined after Middlebrook, "Measurement of
+* loop gain in feedback systems" (1975). Voltage injection alone reads high
+* above a few MHz, where the FB gate capacitance loads the divider.
+ac dec 20 1 100meg
+let voltage_ratio = -v(fb_div) / v(fb)
+set voltage_plot = $curplot
+
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 20 1 100meg
+let current_ratio = i(vinject) / (1 - i(vinject))
+let ratio = {$voltage_plot}.voltage_ratio
+let gain  = (ratio * current_ratio - 1) / (ratio + current_ratio + 2)
+let tre   = real(gain)
+let tim   = imag(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tre tim
+.endc
+.end

@@ -1,0 +1,52 @@
+* ---------------------------------------------------------------------------
+* vilmo_pass.spice   pass device, Miller capacitor and tracking nulling device
+* ---------------------------------------------------------------------------
+.subckt vilmo_pass VIN VSS PG VOUT NBIAS ENB
+
+* pass device
+* 250 fingers of 10 um carry 5 mA at 1.11 V source-gate voltage at ss and -20 C.
+* L = 0.25 um keeps the off-state leakage at 85 C near 1 pA/um.
+xmp    VOUT PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Miller capacitor, 8 x 5.06 pF
+* The top plate sits on PG, because the bottom plate carries the larger substrate capacitance.
+xcc1   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc2   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc3   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc4   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc5   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc6   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc7   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc8   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* nulling device, triode, on the VOUT side
+* W/L of Mz against the replica sets Rz gm_p near 2 in weak and strong inversion.
+xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=98 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* replica of one pass finger, 1/250 of the pass current
+xmr1   RD   PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn1   RD   RD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2   ZG   RD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* floor of about 25 nA, keeps Mz biased with no pass current
+xmnf   ZG   NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate bias of Mz, referenced to VOUT
+* Mz and this diode share an n-well on VOUT, so a step on VOUT moves gate and source together.
+xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wake bypass of Mz
+* Ties the inner plate to VOUT while VOUT is too low for Mz to conduct, and turns
+* itself off above VIN - Vtn, so Mz takes over without a jump of the plate.
+xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* plate hold while EN is low
+xmh    CZ   ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+cwpg   PG   VSS 300f
+cwcz   CZ   VSS 100f
+cwzg   ZG   VSS 50f
+cwrd   RD   VSS 20f
+cwout  VOUT VSS 500f
+.ends vilmo_pass
