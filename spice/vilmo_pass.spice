@@ -20,8 +20,10 @@ xcc7   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc8   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * nulling device, triode, on the VOUT side
-* W/L of Mz against the replica sets Rz gm_p near 2 in weak and strong inversion.
-xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=98 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W/L of Mz against its replica diode sets Rz gm_p between 1.15 and 2.8 from 50 uA
+* to 5 mA. L = 0.35 um, because drain-induced barrier lowering of a 0.15 um diode
+* made Rz fall only half as fast as 1/gm_p.
+xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * replica of one pass finger, 1/250 of the pass current
 xmr1   RD   PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -31,9 +33,9 @@ xmn2   ZG   RD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 * floor of about 25 nA, keeps Mz biased with no pass current
 xmnf   ZG   NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* gate bias of Mz, referenced to VOUT
+* gate bias of Mz, referenced to VOUT, 80 times smaller than Mz
 * Mz and this diode share an n-well on VOUT, so a step on VOUT moves gate and source together.
-xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wake bypass of Mz
 * Ties the inner plate to VOUT while VOUT is too low for Mz to conduct, and turns
