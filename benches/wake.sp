@@ -17,8 +17,15 @@ vload_set load_set   0   dc 0
 rload     vout       0   {1.40/iload}
 
 .control
-save vin en vout
+save vin en vout xdut.xpass.cz
 tran 5n 22u 0 10n
+
+* inner plate of Cc against VOUT, from EN on
+* A gap shows that neither Mz nor the wake bypass held the plate during the ramp.
+let gap = abs(v(xdut.xpass.cz) - v(vout))
+meas tran plate_gap max gap from=2u to=22u
+let plate_gap_mv = 1000 * plate_gap
+echo "plate_gap_mv = $&plate_gap_mv"
 
 let vin  = v(vin)
 let ven  = v(en)

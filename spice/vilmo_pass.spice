@@ -20,10 +20,11 @@ xcc7   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc8   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * nulling device, triode, on the VOUT side
-* W/L of Mz against its replica diode sets Rz gm_p between 1.15 and 2.8 from 50 uA
-* to 5 mA. L = 0.35 um, because drain-induced barrier lowering of a 0.15 um diode
-* made Rz fall only half as fast as 1/gm_p.
-xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W/L of Mz against its replica diode sets Rz gm_p between 1.4 and 2.8 from 50 uA
+* to 5 mA. L = 0.25 um, because drain-induced barrier lowering of a 0.15 um diode
+* made Rz fall only half as fast as 1/gm_p, and a longer one turns on too late
+* in the wake ramp at ss and -20 C.
+xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * replica of one pass finger, 1/250 of the pass current
 xmr1   RD   PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -35,12 +36,13 @@ xmnf   ZG   NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=
 
 * gate bias of Mz, referenced to VOUT, 80 times smaller than Mz
 * Mz and this diode share an n-well on VOUT, so a step on VOUT moves gate and source together.
-xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wake bypass of Mz
 * Ties the inner plate to VOUT while VOUT is too low for Mz to conduct, and turns
-* itself off above VIN - Vtn, so Mz takes over without a jump of the plate.
-xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* itself off above VIN - Vtn, so Mz takes over without a jump of the plate. Wide,
+* because the two barely overlap at 1.70 V and -20 C.
+xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * plate hold while EN is low
 xmh    CZ   ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -132,45 +132,58 @@ AMPLIFIER = {
 }
 PAIR_CURRENT = 1.25e-6
 
-# Nulling device finger, pfet_01v8 W = 10 um, L = 0.15 um, at zero drain-source
+# Nulling device finger, pfet_01v8 W = 10 um, L = 0.35 um, at zero drain-source
 # voltage, its gate held by a diode-connected twin on VOUT that carries the
 # listed current. Source and body on VOUT.
 #   diode current   channel conductance
 MZ_FINGER = {
     "tt": np.array([
-        (0.1e-6,   1.4971e-06),
-        (0.2e-6,   2.7627e-06),
-        (0.5e-6,   6.0680e-06),
-        (1.0e-6,   1.0767e-05),
-        (2.0e-6,   1.8703e-05),
-        (5.0e-6,   3.7838e-05),
-        (10.0e-6,  6.4204e-05),
-        (20.0e-6,  1.1044e-04),
-        (50.0e-6,  2.3541e-04),
+        (0.05e-6,  1.3902e-06),
+        (0.1e-6,   2.7341e-06),
+        (0.2e-6,   5.3212e-06),
+        (0.5e-6,   1.2488e-05),
+        (1.0e-6,   2.3087e-05),
+        (2.0e-6,   4.1212e-05),
+        (5.0e-6,   8.3569e-05),
+        (10.0e-6,  1.3667e-04),
+        (20.0e-6,  2.1646e-04),
+        (50.0e-6,  3.8173e-04),
     ]),
     "slow_cold": np.array([
-        (0.1e-6,   1.3973e-06),
-        (0.2e-6,   2.6148e-06),
-        (0.5e-6,   5.8837e-06),
-        (1.0e-6,   1.0669e-05),
-        (2.0e-6,   1.8990e-05),
-        (5.0e-6,   3.9801e-05),
-        (10.0e-6,  6.9477e-05),
-        (20.0e-6,  1.2284e-04),
-        (50.0e-6,  2.6842e-04),
+        (0.05e-6,  1.5069e-06),
+        (0.1e-6,   2.9575e-06),
+        (0.2e-6,   5.7390e-06),
+        (0.5e-6,   1.3407e-05),
+        (1.0e-6,   2.4692e-05),
+        (2.0e-6,   4.3924e-05),
+        (5.0e-6,   8.8761e-05),
+        (10.0e-6,  1.4495e-04),
+        (20.0e-6,  2.2940e-04),
+        (50.0e-6,  4.0408e-04),
     ]),
     "fast_hot": np.array([
-        (0.1e-6,   1.8963e-06),
-        (0.2e-6,   3.4030e-06),
-        (0.5e-6,   7.2116e-06),
-        (1.0e-6,   1.2435e-05),
-        (2.0e-6,   2.0957e-05),
-        (5.0e-6,   4.0605e-05),
-        (10.0e-6,  6.6499e-05),
-        (20.0e-6,  1.1017e-04),
-        (50.0e-6,  2.2386e-04),
+        (0.05e-6,  1.2771e-06),
+        (0.1e-6,   2.5088e-06),
+        (0.2e-6,   4.8869e-06),
+        (0.5e-6,   1.1515e-05),
+        (1.0e-6,   2.1380e-05),
+        (2.0e-6,   3.8352e-05),
+        (5.0e-6,   7.8189e-05),
+        (10.0e-6,  1.2824e-04),
+        (20.0e-6,  2.0355e-04),
+        (50.0e-6,  3.5989e-04),
     ]),
 }
+MZ_LENGTH      = 0.35       # um
+REPLICA_DIODE  = 2          # fingers of the Mz gate diode
+
+# Drain of the replica finger on its nfet_01v8 diode (W = 2 um, L = 1 um), from
+# the closed-loop operating point of the regulator at tt, 50 uA and 5 mA.
+#   current     drain voltage
+SENSE_DRAIN = np.array([
+    (0.345e-6,  0.5675),
+    (23.7e-6,   0.8980),
+])
 
 # res_high_po, W = 1 um, at 1 V and 27 C, tt: 16.621 kOhm at L = 50 um and
 # 32.862 kOhm at L = 100 um.
@@ -289,9 +302,9 @@ def pass_point(corner, current, fingers):
     return PassPoint(vsg, gm, gds, cgg)
 
 
-def mz_conductance(corner, diode_current, fingers):
+def mz_conductance(corner, diode_current, fingers, diode_fingers=REPLICA_DIODE):
     table = MZ_FINGER[corner]
-    x = math.log(diode_current)
+    x = math.log(diode_current / diode_fingers)
     return fingers * math.exp(_local_quadratic(x, np.log(table[:, 0]), np.log(table[:, 1])))
 
 
@@ -303,6 +316,13 @@ class Row(NamedTuple):
     quantity: str
     value: str
     reason: str
+
+
+class Check(NamedTuple):
+    quantity: str
+    value: str
+    target: str
+    met: bool
 
 
 def _pass_fingers():
@@ -332,13 +352,24 @@ def _tail_mirror(low, high):
     raise ValueError("no mirror ratio of up to 8 diode units lands in the tail range")
 
 
+def replica_share(corner, load, fingers):
+    # The replica finger sees VOUT less its diode voltage more source-drain
+    # voltage than the pass device, so it carries more than 1/fingers.
+    point = pass_point(corner, load, fingers)
+    share = load / fingers
+    for _ in range(3):
+        drain = float(np.interp(math.log(share), np.log(SENSE_DRAIN[:, 0]), SENSE_DRAIN[:, 1]))
+        share = load / fingers * (1.0 + point.gds / load * (VOUT - drain))
+    return share
+
+
 def _mz_figures(fingers, mz_fingers, floor):
     figures = {}
     for corner in PASS_FINGER:
         for load in LOADS:
             gm = pass_point(corner, load, fingers).gm
-            rz = 1.0 / mz_conductance(corner, load / fingers + floor, mz_fingers)
-            figures[(corner, load)] = rz * gm
+            diode = replica_share(corner, load, fingers) + floor
+            figures[(corner, load)] = gm / mz_conductance(corner, diode, mz_fingers)
     return figures
 
 
@@ -354,7 +385,7 @@ def size_blocks():
     rows.append(Row("pass device W", f"{fingers * FINGER_WIDTH / 1e3:.2f} mm, {fingers} fingers",
                     f"source-gate change {1e3 * (heavy.vsg - light.vsg):.1f} mV at fast_hot, "
                     f"budget {1e3 * VSG_CHANGE_BUDGET:.0f} mV"))
-    checks.append(("VSG at 5 mA, slow_cold", f"{headroom.vsg:.3f} V",
+    checks.append(Check("VSG at 5 mA, slow_cold", f"{headroom.vsg:.3f} V",
                    f"at most {VSG_HEADROOM:.2f} V", headroom.vsg <= VSG_HEADROOM))
 
     # PG capacitance and Miller capacitor
@@ -391,11 +422,12 @@ def size_blocks():
                        / math.sqrt(RZ_GM_MIN * RZ_GM_MAX))
     figures = _mz_figures(fingers, mz_fingers, floor)
     rows.append(Row("replica ratio", f"1:{fingers}, floor {floor * 1e9:.0f} nA",
-                    f"one pass finger, floor {FLOOR_SHARE:.0f} times below the share at 50 uA"))
-    rows.append(Row("Mz W", f"{mz_fingers * FINGER_WIDTH:.0f} um, {mz_fingers} fingers of L 0.15 um",
+                    f"one pass finger into a diode of {REPLICA_DIODE} Mz fingers, "
+                    f"floor {FLOOR_SHARE:.0f} times below the share at 50 uA"))
+    rows.append(Row("Mz W", f"{mz_fingers * FINGER_WIDTH:.0f} um, {mz_fingers} fingers of L {MZ_LENGTH} um",
                     f"centres Rz gm_p in {RZ_GM_MIN:.0f} to {RZ_GM_MAX:.0f}, "
                     f"spread {spread:.2f} over loads and corners"))
-    checks.append(("Rz gm_p, 50 uA to 5 mA", f"{min(figures.values()):.2f} to {max(figures.values()):.2f}",
+    checks.append(Check("Rz gm_p, 50 uA to 5 mA", f"{min(figures.values()):.2f} to {max(figures.values()):.2f}",
                    f"{RZ_GM_MIN:.0f} to {RZ_GM_MAX:.0f}",
                    RZ_GM_MIN <= min(figures.values()) and max(figures.values()) <= RZ_GM_MAX))
 
@@ -411,12 +443,12 @@ def size_blocks():
     for corner in CORNERS:
         gm_over_id, gds_pair, gds_mirror = AMPLIFIER[corner.name]
         gm1 = gm_over_id * i_tail / 2.0
-        r1 = 1.0 / (gds_pair + gds_mirror)
+        r1 = PAIR_CURRENT / (i_tail / 2.0) / (gds_pair + gds_mirror)
         a1 = gm1 * r1
         ugf = crossover_hz(gm1, cc)
-        checks.append((f"UGF, {corner.name}", f"{ugf / 1e3:.1f} kHz",
+        checks.append(Check(f"UGF, {corner.name}", f"{ugf / 1e3:.1f} kHz",
                        f"{UGF_MIN / 1e3:.0f} to {UGF_MAX / 1e3:.0f} kHz", UGF_MIN <= ugf <= UGF_MAX))
-        checks.append((f"A1, {corner.name}", f"{db(a1):.1f} dB",
+        checks.append(Check(f"A1, {corner.name}", f"{db(a1):.1f} dB",
                        f"at least {A1_MIN_DB:.0f} dB", db(a1) >= A1_MIN_DB))
         for load in (LOADS[0], LOADS[-1]):
             point = pass_point(corner.name, load, fingers)
@@ -428,50 +460,47 @@ def size_blocks():
             p3 = nulling_pole(rz, c1) / (2 * math.pi)
             margin = phase_margin_deg(ugf, p2, zero, p3, p1)
             label = f"{load * 1e3:g} mA, {corner.name}"
-            checks.append((f"p2 over UGF, {label}", f"{p2 / ugf:.2f}",
+            checks.append(Check(f"p2 over UGF, {label}", f"{p2 / ugf:.2f}",
                            f"at least {P2_OVER_UGF}", p2 / ugf >= P2_OVER_UGF))
-            checks.append((f"phase margin, {label}", f"{margin:.1f} deg",
+            checks.append(Check(f"phase margin, {label}", f"{margin:.1f} deg",
                            f"at least {PM_TARGET_DEG:.0f} deg", margin >= PM_TARGET_DEG))
             if load == LOADS[-1]:
                 gain = db(loop_gain(a1, point.gm, r2))
-                checks.append((f"DC loop gain, {label}", f"{gain:.1f} dB",
+                checks.append(Check(f"DC loop gain, {label}", f"{gain:.1f} dB",
                                f"at least {LOOP_GAIN_MIN_DB:.0f} dB", gain >= LOOP_GAIN_MIN_DB))
 
     # slew, droop and ground current
     slew = slew_rate(i_tail, cc)
     rows.append(Row("slew, unboosted", f"{slew / 1e6:.3f} V/us", "tail current over Cc"))
     terms = droop(light.vsg, heavy.vsg, cc, c1, C_LOAD, STEP_HIGH - STEP_LOW, EDGE_TIME, heavy.gm)
-    checks.append(("droop, fast_hot", f"{1e3 * terms.total:.0f} mV "
+    checks.append(Check("droop, fast_hot", f"{1e3 * terms.total:.0f} mV "
                    f"({1e3 * terms.source_gate:.0f} + {1e3 * terms.coupling_loss:.0f} "
                    f"+ {1e3 * terms.ramp_lag:.0f})",
                    f"at most {1e3 * DROOP_BUDGET:.0f} mV", terms.total <= DROOP_BUDGET))
-    replica = 2.0 * STEP_LOW / fingers + floor
+    replica = 2.0 * replica_share("tt", STEP_LOW, fingers) + floor
     ground = ground_current(I_BIAS, i_tail, VOUT, r_divider, replica)
-    checks.append(("ground current at 0.1 mA, tt", f"{ground * 1e6:.1f} uA",
+    checks.append(Check("ground current at 0.1 mA, tt", f"{ground * 1e6:.1f} uA",
                    f"at most {GROUND_TARGET * 1e6:.0f} uA", ground <= GROUND_TARGET))
     return rows, checks
 
 
-def print_budget(stream=sys.stdout):
-    rows, checks = size_blocks()
-    width = max(len(row.quantity) for row in rows)
-    value_width = max(len(row.value) for row in rows)
-    print("Block sizes", file=stream)
-    print(f"  {'quantity':<{width}}  {'value':<{value_width}}  reason", file=stream)
-    for row in rows:
-        print(f"  {row.quantity:<{width}}  {row.value:<{value_width}}  {row.reason}", file=stream)
-    print("", file=stream)
-    width = max(len(check[0]) for check in checks)
-    value_width = max(len(check[1]) for check in checks)
-    target_width = max(len(check[2]) for check in checks)
-    print("Budget checks", file=stream)
-    print(f"  {'quantity':<{width}}  {'value':<{value_width}}  {'target':<{target_width}}  result",
-          file=stream)
-    for name, value, target, met in checks:
-        print(f"  {name:<{width}}  {value:<{value_width}}  {target:<{target_width}}  "
-              f"{'met' if met else 'MISS'}", file=stream)
-    return all(check[3] for check in checks)
+def _table(title, header, lines, stream):
+    widths = [max(len(str(line[k])) for line in [header] + lines) for k in range(len(header))]
+    print(title, file=stream)
+    for line in [header] + lines:
+        cells = [f"{str(cell):<{width}}" for cell, width in zip(line, widths)]
+        print("  " + "  ".join(cells).rstrip(), file=stream)
 
+
+def print_budget(stream=None):
+    stream = stream or sys.stdout
+    rows, checks = size_blocks()
+    _table("Block sizes", ("quantity", "value", "reason"), [tuple(row) for row in rows], stream)
+    print("", file=stream)
+    _table("Budget checks", ("quantity", "value", "target", "result"),
+           [(check.quantity, check.value, check.target, "met" if check.met else "MISS")
+            for check in checks], stream)
+    return all(check.met for check in checks)
 
 
 # ---------------------------------------------------------------------------
@@ -899,6 +928,7 @@ LOAD_NAMES     = {50e-6: "50u", 0.1e-3: "100u", 1e-3: "1m", 5e-3: "5m"}
 VOUT_WINDOW    = 0.05
 OPEN_MATCH     = 2e-3
 OPEN_LIMIT     = 10e-3
+SUPPLY_DROP    = 10e-3
 AC_SWEEP       = "dec 20 1m 100meg"
 
 
@@ -907,10 +937,11 @@ class Environment(NamedTuple):
     header: Path
     netlist: Path
     corner: str
+    vdd: float
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
@@ -921,7 +952,11 @@ def environment():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     read_text(header, "SIGNOFF_HEADER")
     read_text(netlist, "SIGNOFF_NETLIST")
-    return Environment(folder, header.resolve(), netlist.resolve(), os.environ["SIGNOFF_CORNER"])
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
+    return Environment(folder, header.resolve(), netlist.resolve(), os.environ["SIGNOFF_CORNER"], vdd)
 
 
 def _deck(title, env, body, control):
@@ -969,57 +1004,63 @@ def run_ngspice(env, name, text, allow_failure=False):
     return log
 
 
-class LoadResult(NamedTuple):
-    load: float
+class ClosedLoop(NamedTuple):
     vout: float
+    feedback: float
     point: LoopPoint
-    zvtc_hz: float
-    pz_hz: float
-    ac_hz: float
 
 
-def measure_load(env, load, top, blocks, roles, vectors):
+def closed_loop(env, load, roles, vectors):
     tag = LOAD_NAMES[load]
-
-    # closed loop
     body = "\n".join([f".include {ROOT / 'spice' / 'vilmo.spice'}", _stimulus(load),
                       "xdut vin 0 en vref ibias vout vilmo"])
-    probes = ["v(vout)", "v(xdut.fb)", "i(vload_sense)"]
+    probes = ["v(vin)", "v(vout)", "v(xdut.fb)", "i(vload_sense)"]
     control = "\n".join(["op", f"print {' '.join(probes)}"] + [f"print {vector}" for vector in vectors])
     log = run_ngspice(env, f"budget_closed_{tag}", _deck(f"budget closed loop at {tag}", env, body, control))
     values = printed_values(log, probes + vectors)
+
+    # A grid drop of a few millivolts is expected at 5 mA.
+    if abs(values["v(vin)"] - env.vdd) > SUPPLY_DROP:
+        raise BenchError(f"VIN is {values['v(vin)']:.4f} V at {tag}, the corner's supply is {env.vdd} V")
     vout = values["v(vout)"]
     if abs(vout / VOUT - 1.0) > VOUT_WINDOW:
         raise BenchError(f"VOUT is {vout:.4f} V at {tag}, so the loop is not in regulation")
     if abs(values["i(vload_sense)"] / load - 1.0) > 0.01:
         raise BenchError(f"the load draws {values['i(vload_sense)']:.4g} A at {tag}")
-    point = loop_point(roles, values)
+    return ClosedLoop(vout, values["v(xdut.fb)"], loop_point(roles, values))
 
-    # open loop at the same operating point
-    feedback = values["v(xdut.fb)"]
+
+class OpenLoop(NamedTuple):
+    pole_hz: float
+    from_pz: bool
+
+
+def open_loop(env, load, top, blocks, closed):
+    tag = LOAD_NAMES[load]
     body = "\n".join([open_loop_subcircuit(top, blocks), _stimulus(load),
-                      f"vfb fbin 0 dc {{fbdc}} ac 1",
+                      "vfb fbin 0 dc {fbdc} ac 1",
                       "xdut vin 0 en vref ibias vout fbin vilmo_open"])
+
+    # AC run, with one correction of FB if the open loop drifts from the
+    # closed-loop operating point
     record = env.folder / f"budget_ac_{tag}.txt"
     control = "\n".join(["op", "print v(vout)", f"ac {AC_SWEEP}", f"wrdata {record.name} v(vout)"])
+    feedback = closed.feedback
     for attempt in range(2):
-        text = _deck(f"budget open loop at {tag}", env, body.replace("{fbdc}", f"{feedback:.12g}"),
-                     control)
-        log = run_ngspice(env, f"budget_open_{tag}", text)
+        held = body.replace("{fbdc}", f"{feedback:.12g}")
+        log = run_ngspice(env, f"budget_open_{tag}", _deck(f"budget open loop at {tag}", env, held, control))
         open_vout = printed_values(log, ["v(vout)"])["v(vout)"]
         frequency, magnitude = read_ac(record)
-        if abs(open_vout - vout) <= OPEN_MATCH:
+        if abs(open_vout - closed.vout) <= OPEN_MATCH:
             break
-        feedback += (vout - open_vout) / magnitude[0]
-    if abs(open_vout - vout) > OPEN_LIMIT:
-        raise BenchError(f"the open loop sits at {open_vout:.4f} V against {vout:.4f} V at {tag}")
+        feedback += (closed.vout - open_vout) / magnitude[0]
+    if abs(open_vout - closed.vout) > OPEN_LIMIT:
+        raise BenchError(f"the open loop sits at {open_vout:.4f} V against {closed.vout:.4f} V at {tag}")
     ac_hz = ac_pole_hz(frequency, magnitude)
 
-    # pole-zero on the same open loop
+    # pole-zero on the same open loop; its failures fall back on the AC pole
     control = "\n".join(["op", "pz fbin 0 vout 0 vol pz", "print all"])
-    log = run_ngspice(env, f"budget_pz_{tag}",
-                      _deck(f"budget pole-zero at {tag}", env,
-                            body.replace("{fbdc}", f"{feedback:.12g}"), control),
+    log = run_ngspice(env, f"budget_pz_{tag}", _deck(f"budget pole-zero at {tag}", env, held, control),
                       allow_failure=True)
     pz_hz = None
     if log is not None:
@@ -1027,7 +1068,9 @@ def measure_load(env, load, top, blocks, roles, vectors):
             pz_hz = pz_dominant_hz(parse_pz(log))
         except BenchError:
             pz_hz = None
-    return LoadResult(load, vout, point, zvtc_pole_hz(point), pz_hz, ac_hz)
+    if pz_hz is None:
+        return OpenLoop(ac_hz, False)
+    return OpenLoop(pz_hz, True)
 
 
 def bench():
@@ -1037,7 +1080,7 @@ def bench():
     if "vilmo" not in tops:
         raise BenchError("the top level holds no subcircuit vilmo")
     top = tops["vilmo"]
-    fixture_blocks, fixture = parse_netlist(read_text(ROOT / "benches" / "fixture.spice", "fixture"))
+    _, fixture = parse_netlist(read_text(ROOT / "benches" / "fixture.spice", "fixture"))
     devices = flatten(top, blocks) + [Device(element.name, element.nodes, element.model, element.params)
                                       for element in fixture]
     roles = find_roles(devices, pg="xdut.pg", feedback="xdut.fb")
@@ -1047,24 +1090,32 @@ def bench():
     for load in LOADS:
         tag = LOAD_NAMES[load]
         try:
-            result = measure_load(env, load, top, blocks, roles, vectors)
+            closed = closed_loop(env, load, roles, vectors)
         except BenchError as error:
             print(f"error: {error}", file=sys.stderr)
             failed.append(tag)
             continue
-        reference = result.pz_hz
-        if reference is None:
+        point = closed.point
+        estimate = zvtc_pole_hz(point)
+        try:
+            reference = open_loop(env, load, top, blocks, closed)
+        except BenchError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed.append(tag)
+            reference = None
+
+        if reference is not None and not reference.from_pz:
             print(f"note: pz failed at {tag}, AC pole used")
-            reference = result.ac_hz
-        point = result.point
-        print(f"load {tag}: VOUT {result.vout:.4f} V, p1 {result.zvtc_hz:.3f} Hz by zero-value "
-              f"time constants against {reference:.3f} Hz, gm_p {point.gm_pass * 1e3:.3f} mS, "
-              f"Rz {point.rz_nulling:.1f} Ohm, R1 {point.r1 / 1e6:.2f} MOhm, R2 {point.r2 / 1e3:.2f} kOhm, "
-              f"C1 {point.c1 * 1e12:.2f} pF, Cc {point.cc * 1e12:.2f} pF")
-        print(f"p1_error_pct = {100.0 * (result.zvtc_hz / reference - 1.0):.3f}")
+        against = f" against {reference.pole_hz:.3f} Hz" if reference is not None else ""
+        print(f"load {tag}: VOUT {closed.vout:.4f} V, p1 {estimate:.3f} Hz by zero-value time "
+              f"constants{against}, gm_p {point.gm_pass * 1e3:.3f} mS, Rz {point.rz_nulling:.1f} Ohm, "
+              f"R1 {point.r1 / 1e6:.2f} MOhm, C1 {point.c1 * 1e12:.2f} pF, Cc {point.cc * 1e12:.2f} pF, "
+              f"R2 {point.r2 / 1e3:.3f} kOhm, C_L {point.c_load * 1e9:.3f} nF")
+        if reference is not None:
+            print(f"p1_error_pct = {100.0 * (estimate / reference.pole_hz - 1.0):.3f}")
         print(f"rz_gm = {point.rz_nulling * point.gm_pass:.4f}")
     if failed:
-        raise BenchError(f"no figures at {', '.join(failed)}")
+        raise BenchError(f"simulations failed at {', '.join(failed)}")
 
 
 def main(argv=None):

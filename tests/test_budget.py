@@ -1,0 +1,433 @@
+# ---------------------------------------------------------------------------
+# test_budget.py   error budget equations, readers and sizing
+# ---------------------------------------------------------------------------
+import io
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vilmo import budget
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Course example
+# ---------------------------------------------------------------------------
+# Notes on amplifier frequency response: Miller effect, zero-value time
+# constants, two-stage CMOS op amp, pole splitting, slew rate, feedback and
+# stability, section "Design Example (2-stage op amp)". Figures typed from it.
+
+GM1      = 353.5e-6
+GM2      = 707e-6
+R1       = 333.34e3
+R2       = 166.67e3
+C1       = 1.15e-12
+C2       = 7.88e-12
+CC       = 4e-12
+
+
+def test_course_crossover():
+    assert budget.crossover_hz(GM1, CC, beta=1.0) == pytest.approx(14e6, rel=0.01)
+    assert 2 * math.pi * budget.crossover_hz(GM1, CC, beta=1.0) == pytest.approx(88e6, rel=0.01)
+
+
+def test_course_dominant_pole():
+    # hand figure 6.36 krad/s, from 1/(gm2 R1 R2 C)
+    b1 = budget.zero_value_b1(R1, C1, R2, C2, GM2, CC)
+    assert budget.dominant_pole(b1) == pytest.approx(6.36e3, rel=0.05)
+
+
+def test_course_second_pole():
+    p2 = budget.second_pole(GM2, C1, C2, CC)
+    assert p2 == pytest.approx(60.9e6, rel=0.05)
+    assert p2 / (2 * math.pi) == pytest.approx(10e6, rel=0.02)
+
+
+def test_course_zero():
+    # 28 MHz by hand, 28.6 MHz from SPICE
+    zero = budget.nulling_zero(GM2, CC, 0.0) / (2 * math.pi)
+    assert zero == pytest.approx(28e6, rel=0.01)
+    assert zero == pytest.approx(28.6e6, rel=0.03)
+
+
+# ---------------------------------------------------------------------------
+# Closed forms
+# ---------------------------------------------------------------------------
+
+def network(r1, c1, r2, c_load, gm, cc, rz, c_bridge=0.0):
+    # Nodes PG, VOUT and the inner plate, with Rz between the plate and VOUT.
+    conductance = np.zeros((3, 3))
+    conductance[0, 0] = 1.0 / r1
+    conductance[1, 1] = 1.0 / r2
+    conductance[1, 0] += gm
+    g = 1.0 / rz
+    conductance[1, 1] += g
+    conductance[2, 2] += g
+    conductance[1, 2] -= g
+    conductance[2, 1] -= g
+    capacitance = np.zeros((3, 3))
+    capacitance[0, 0] = c1 + cc + c_bridge
+    capacitance[1, 1] = c_load + c_bridge
+    capacitance[2, 2] = cc
+    capacitance[0, 2] = capacitance[2, 0] = -cc
+    capacitance[0, 1] = capacitance[1, 0] = -c_bridge
+    return conductance, capacitance
+
+
+def exact_poles(conductance, capacitance):
+    eigenvalues = np.linalg.eigvals(np.linalg.solve(conductance, capacitance))
+    return np.sort(1.0 / np.abs(eigenvalues[np.abs(eigenvalues) > 0]))
+
+
+def transfer(conductance, capacitance, s):
+    return np.linalg.solve(conductance + s * capacitance, np.array([1.0, 0.0, 0.0]))[1]
+
+
+VALUES = dict(r1=4.1e6, c1=3.3e-12, r2=2.7e4, c_load=1.1e-9, gm=0.94e-3, cc=40e-12)
+
+
+@pytest.mark.parametrize("rz, c_bridge", [(2.0e3, 0.0), (470.0, 0.0), (2.0e3, 0.19e-12)])
+def test_b1_is_the_exact_first_coefficient(rz, c_bridge):
+    conductance, capacitance = network(**VALUES, rz=rz, c_bridge=c_bridge)
+    exact = np.trace(np.linalg.solve(conductance, capacitance))
+    estimate = budget.zero_value_b1(VALUES["r1"], VALUES["c1"], VALUES["r2"], VALUES["c_load"],
+                                    VALUES["gm"], VALUES["cc"], rz, c_bridge)
+    assert estimate == pytest.approx(exact, rel=1e-9)
+
+
+def test_b1_distinguishes_r1_and_r2():
+    straight = budget.zero_value_b1(1e6, 2e-12, 1e3, 5e-12, 1e-3, 1e-12)
+    swapped = budget.zero_value_b1(1e3, 2e-12, 1e6, 5e-12, 1e-3, 1e-12)
+    assert straight == pytest.approx(2e-6 + (1e6 + 1e3 + 1e6) * 1e-12 + 5e-9, rel=1e-12)
+    assert swapped != pytest.approx(straight, rel=0.1)
+
+
+def test_second_pole_against_exact_roots():
+    # Pole splitting neglects terms of order 1/(gm R2), so the output stage
+    # is given a gain near 1000 here.
+    values = dict(VALUES, r2=1e6)
+    conductance, capacitance = network(**values, rz=1e-3)
+    poles = exact_poles(conductance, capacitance)
+    estimate = budget.second_pole(values["gm"], values["c1"], values["c_load"], values["cc"])
+    assert estimate == pytest.approx(poles[1], rel=0.01)
+
+
+def test_second_pole_closed_form():
+    assert budget.second_pole(2e-3, 1e-12, 3e-12, 4e-12) == pytest.approx(
+        2e-3 * 4e-12 / (3e-24 + 4e-12 * 4e-12), rel=1e-12)
+
+
+@pytest.mark.parametrize("rz", [300.0, 3000.0])
+def test_nulling_zero_nulls_the_transfer(rz):
+    conductance, capacitance = network(**VALUES, rz=rz)
+    zero = budget.nulling_zero(VALUES["gm"], VALUES["cc"], rz)
+    assert (zero > 0) == (rz < 1.0 / VALUES["gm"])
+    ratio = abs(transfer(conductance, capacitance, zero)) / abs(transfer(conductance, capacitance, 0.0))
+    assert ratio < 1e-9
+
+
+def test_nulling_zero_at_infinity():
+    assert budget.nulling_zero(2e-3, 40e-12, 500.0) == math.inf
+
+
+def test_nulling_pole_against_exact_roots():
+    rz = 2.0e3
+    conductance, capacitance = network(**VALUES, rz=rz)
+    poles = exact_poles(conductance, capacitance)
+    assert budget.nulling_pole(rz, VALUES["c1"]) == pytest.approx(poles[2], rel=0.1)
+    assert budget.nulling_pole(rz, VALUES["c1"]) == pytest.approx(1.0 / (rz * VALUES["c1"]), rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Margin, slew, droop and current
+# ---------------------------------------------------------------------------
+
+def test_phase_margin_two_poles():
+    assert budget.phase_margin_deg(1.0, 1.0, math.inf, math.inf) == pytest.approx(45.0, abs=1e-9)
+    assert budget.phase_margin_deg(1.0, math.sqrt(3.0), math.inf, math.inf) == pytest.approx(60.0)
+
+
+def test_phase_margin_zero_sign_both_ways():
+    plain = budget.phase_margin_deg(1.0, 2.0, math.inf, 1e12)
+    right = budget.phase_margin_deg(1.0, 2.0, 1.0, 1e12)
+    left = budget.phase_margin_deg(1.0, 2.0, -1.0, 1e12)
+    assert right == pytest.approx(plain - 45.0)
+    assert left == pytest.approx(plain + 45.0)
+
+
+def test_phase_margin_counts_the_dominant_pole():
+    assert budget.phase_margin_deg(1.0, 1.0, math.inf, math.inf, p1=1.0) == pytest.approx(90.0)
+
+
+def test_crossover_of_the_architecture():
+    # Architecture section 4.1, Cc near 40 pF and gm1 near 32 uS.
+    assert budget.crossover_hz(32e-6, 40e-12) == pytest.approx(32e-6 / 1.4 / (2 * math.pi * 40e-12))
+    assert budget.UGF_MIN < budget.crossover_hz(32e-6, 40e-12) < budget.UGF_MAX
+
+
+def test_slew_rate():
+    assert budget.slew_rate(60e-6, 40e-12) == pytest.approx(1.5e6)
+
+
+def test_droop_terms_of_the_architecture():
+    # Architecture section 4.2, 290 mV at a coupling of 0.89 loses 36 mV.
+    terms = budget.droop(0.574, 0.864, 8.0, 1.0, 1e-9, 4.9e-3, 100e-9, 0.055)
+    assert terms.source_gate == pytest.approx(0.290)
+    assert terms.coupling_loss == pytest.approx(0.036, abs=0.5e-3)
+    coupling = 8.0 / 9.0
+    assert terms.ramp_lag == pytest.approx(1e-9 * 4.9e4 / (coupling * 0.055) ** 2)
+    assert terms.total == pytest.approx(terms.source_gate + terms.coupling_loss + terms.ramp_lag)
+
+
+def test_ground_current_of_the_architecture():
+    # Architecture section 4.4, bias, tail, 280 kOhm divider, replica floor and share
+    assert budget.ground_current(1e-6, 2.5e-6, 1.4, 280e3, 5e-6) == pytest.approx(13.5e-6)
+    assert budget.ground_current(1e-6, 2.5e-6, 1.4, 280e3, 5e-6, 60e-6) == pytest.approx(73.5e-6)
+
+
+def test_loop_gain():
+    assert budget.loop_gain(80.0 / budget.BETA, 0.06, 500.0) == pytest.approx(80.0 * 30.0)
+
+
+# ---------------------------------------------------------------------------
+# Device tables and sizes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, change", [("slow_cold", 0.226), ("tt", 0.258), ("fast_hot", 0.290)])
+def test_pass_table_gives_the_architecture_figures(corner, change):
+    # Architecture section 4.2, 250 fingers of 10 um
+    light = budget.pass_point(corner, 0.1e-3, 250)
+    heavy = budget.pass_point(corner, 5e-3, 250)
+    assert heavy.vsg - light.vsg == pytest.approx(change, abs=1e-3)
+
+
+def test_pass_headroom_of_the_architecture():
+    assert budget.pass_point("slow_cold", 5e-3, 250).vsg == pytest.approx(1.11, abs=0.01)
+
+
+def test_table_refuses_to_extrapolate():
+    with pytest.raises(ValueError):
+        budget.pass_point("tt", 5e-3, 10)
+
+
+def test_sizes_and_table():
+    rows, checks = budget.size_blocks()
+    names = [row.quantity for row in rows]
+    for name in ("pass device W", "Cc", "tail current", "replica ratio", "Mz W", "divider unit"):
+        assert name in names
+    stream = io.StringIO()
+    budget.print_budget(stream)
+    text = stream.getvalue()
+    assert "Block sizes" in text and "Budget checks" in text
+    assert "250 fingers" in text
+
+
+def test_tail_mirror_lands_in_range():
+    current, diode, tail = budget._tail_mirror(2.07e-6, 2.29e-6)
+    assert 2.07e-6 <= current <= 2.29e-6
+    assert current == pytest.approx(budget.I_BIAS * tail / diode)
+    with pytest.raises(ValueError):
+        budget._tail_mirror(2.001e-6, 2.002e-6)
+
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+
+def test_pz_dominant_skips_cancelled_pairs():
+    result = budget.parse_pz((CASES / "budget_pz_clean.log").read_text())
+    assert not result.limited
+    assert budget.pz_dominant_hz(result) == pytest.approx(40.0, rel=1e-9)
+    reversed_order = budget.PoleZero(result.poles[::-1], result.zeros[::-1], False)
+    assert budget.pz_dominant_hz(reversed_order) == pytest.approx(40.0, rel=1e-9)
+
+
+def test_pz_limit_and_astray_do_not_serve():
+    limited = budget.parse_pz((CASES / "budget_pz_limited.log").read_text())
+    assert limited.limited
+    assert budget.pz_dominant_hz(limited) is None
+    astray = budget.parse_pz((CASES / "budget_pz_astray.log").read_text())
+    assert budget.pz_dominant_hz(astray) is None
+
+
+def test_pz_without_low_pole_does_not_serve():
+    result = budget.PoleZero([complex(-2 * math.pi * 5e6, 0.0)], [], False)
+    assert budget.pz_dominant_hz(result) is None
+
+
+def test_pz_without_poles_fails():
+    with pytest.raises(budget.BenchError):
+        budget.parse_pz((CASES / "budget_pz_empty.log").read_text())
+
+
+def one_pole(frequency, pole, gain=3000.0):
+    return np.abs(gain / (1 + 1j * frequency / pole))
+
+
+def test_ac_pole_of_a_known_response():
+    frequency = np.logspace(-3, 8, 221)
+    assert budget.ac_pole_hz(frequency, one_pole(frequency, 39.6)) == pytest.approx(39.6, rel=2e-3)
+    second = np.abs(1.0 / (1 + 1j * frequency / 2e3))
+    assert budget.ac_pole_hz(frequency, one_pole(frequency, 10.0) * second) == pytest.approx(10.0, rel=5e-3)
+
+
+def test_ac_pole_refuses_bad_records():
+    frequency = np.logspace(-3, 8, 221)
+    with pytest.raises(budget.BenchError):
+        budget.ac_pole_hz(frequency, np.full(frequency.size, 3000.0))
+    with pytest.raises(budget.BenchError):
+        budget.ac_pole_hz(frequency, one_pole(frequency, 1e-3))
+    with pytest.raises(budget.BenchError):
+        budget.ac_pole_hz([], [])
+    with pytest.raises(budget.BenchError):
+        budget.ac_pole_hz(frequency[::-1], one_pole(frequency, 39.6)[::-1])
+
+
+@pytest.mark.parametrize("name", ["budget_ac_garbled.txt", "budget_ac_ragged.txt",
+                                  "budget_ac_empty.txt", "budget_ac_missing.txt"])
+def test_ac_record_faults(name):
+    with pytest.raises(budget.BenchError):
+        budget.read_ac(CASES / name)
+
+
+def test_printed_values():
+    text = "v(vout) = 1.401700e+00\n@m.x1.m1[gm] = 6.15768e-02\nNote: done\n"
+    values = budget.printed_values(text, ["v(vout)", "@m.x1.m1[gm]"])
+    assert values == {"v(vout)": 1.4017, "@m.x1.m1[gm]": 6.15768e-02}
+    with pytest.raises(budget.BenchError):
+        budget.printed_values(text, ["v(vout)", "v(fb)"])
+    with pytest.raises(budget.BenchError):
+        budget.printed_values("v(vout) = garbled\n", ["v(vout)"])
+
+
+def test_failures_found_in_logs():
+    assert budget.failures("Warning: Eta0 = -0.002 is negative.\nNote: Dynamic gmin stepping completed\n") == []
+    assert budget.failures("Error: unknown subckt: x1\n")
+    assert budget.failures("Note: Transient op started\n")
+
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("50f", 50e-15), ("1.5k", 1.5e3), ("5meg", 5e6),
+                                         ("2.9", 2.9), ("1e-9", 1e-9), ("10pF", 10e-12)])
+def test_spice_number(text, value):
+    assert budget.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_refuses_garble():
+    with pytest.raises(budget.BenchError):
+        budget.spice_number("x50f")
+
+
+def reduced():
+    blocks, _ = budget.parse_netlist((CASES / "budget_blocks.spice").read_text())
+    return blocks, blocks["vilmo"]
+
+
+def test_roles_of_the_reduced_regulator():
+    blocks, top = reduced()
+    devices = budget.flatten(top, blocks)
+    roles = budget.find_roles(devices, pg="xdut.pg", feedback="xdut.fb")
+    assert roles.passes.path == "xdut.xpass.xmp"
+    assert roles.passes.params["m"] == "250"
+    assert roles.nulling.path == "xdut.xpass.xmz"
+    assert [device.path for device in roles.bypass] == ["xdut.xpass.xmw"]
+    assert roles.plate == "xdut.xpass.cz"
+    assert sorted(device.path for device in roles.pg_channel) == ["xdut.xea.xm2", "xdut.xea.xm4"]
+    assert [device.path for device in roles.divider] == ["xdut.xdiv.xr1", "xdut.xdiv.xr2", "xdut.xdiv.xr3"]
+    assert roles.pg_wiring == pytest.approx(50e-15)
+    assert roles.vout_wiring == pytest.approx(500e-15)
+    assert "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]" in budget.role_vectors(roles)
+
+
+def test_open_loop_feeds_only_the_amplifier():
+    blocks, top = reduced()
+    text = budget.open_loop_subcircuit(top, blocks)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt vilmo_open vin vss en vref ibias vout fbin"
+    assert "xea vin vss vref fbin pg ibias small_amp" in lines
+    assert "xdiv vout fb vss small_divider" in lines
+
+
+def test_broken_netlists_fail():
+    with pytest.raises(budget.BenchError):
+        budget.parse_netlist(".subckt a x y\nr1 x y 1k\n")
+    with pytest.raises(budget.BenchError):
+        budget.parse_netlist("+ w=1\n")
+    with pytest.raises(budget.BenchError):
+        budget.parse_netlist(".subckt a x y\nq1 x y\n.ends a\n")
+    blocks, top = reduced()
+    devices = [device for device in budget.flatten(top, blocks) if device.model != budget.MIM_MODEL]
+    with pytest.raises(budget.BenchError):
+        budget.find_roles(devices, pg="xdut.pg", feedback="xdut.fb")
+
+
+def test_loop_point_from_printed_values():
+    blocks, top = reduced()
+    roles = budget.find_roles(budget.flatten(top, blocks), pg="xdut.pg", feedback="xdut.fb")
+    values = {vector: 0.0 for vector in budget.role_vectors(roles)}
+    mos = lambda path, parameter: f"@m.{path}.msky130_fd_pr__{'pfet' if path[-2:] in ('mp', 'mz', 'm4') else 'nfet'}_01v8[{parameter}]"
+    values[mos("xdut.xpass.xmp", "gm")] = 60e-3
+    values[mos("xdut.xpass.xmp", "gds")] = 2e-3
+    values[mos("xdut.xpass.xmp", "cgg")] = 3.3e-12
+    values[mos("xdut.xpass.xmp", "cgd")] = -0.01e-12
+    values[mos("xdut.xpass.xmp", "cgdo")] = 0.18e-12
+    values[mos("xdut.xea.xm2", "gds")] = 0.2e-6
+    values[mos("xdut.xea.xm4", "gds")] = 0.05e-6
+    values[mos("xdut.xpass.xmz", "gds")] = 10e-3
+    values[mos("xdut.xpass.xmw", "gds")] = 2.5e-3
+    for device in roles.miller:
+        values[budget.mim_vector(device)] = 5e-12
+    for device in roles.divider:
+        head, body = budget.res_vectors(device)
+        values[head], values[body] = 0.4e3, 46e3
+    point = budget.loop_point(roles, values)
+    assert point.r1 == pytest.approx(4e6)
+    assert point.c1 == pytest.approx(50e-15 + 3.3e-12 - 0.19e-12 + 0.18e-12)
+    assert point.c_bridge == pytest.approx(0.19e-12)
+    assert point.r2 == pytest.approx(1.0 / (2e-3 + 1.0 / 139.2e3))
+    assert point.cc == pytest.approx(10e-12)
+    assert point.rz == pytest.approx(80.0)
+    assert point.rz_nulling == pytest.approx(100.0)
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def test_bench_needs_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert budget.main(["bench"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_refuses_an_empty_netlist(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert budget.main(["bench"]) == 1
+    assert "empty" in capsys.readouterr().err
+
+
+def test_table_command(capsys):
+    assert budget.main([]) == 0
+    assert "Block sizes" in capsys.readouterr().out
+
+
+def test_replica_share_matches_the_operating_point():
+    # tt closed-loop operating point: 0.345 uA at 55.4 uA of pass current and
+    # 23.7 uA at 5.027 mA
+    assert budget.replica_share("tt", 55.4e-6, 250) == pytest.approx(0.345e-6, rel=0.05)
+    assert budget.replica_share("tt", 5.027e-3, 250) == pytest.approx(23.7e-6, rel=0.05)
