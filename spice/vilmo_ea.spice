@@ -9,7 +9,8 @@ xm1    DM   FB   TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 xm2    PG   VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror load on VIN
-* L = 2 um for output resistance and matching; PG reaches VIN less one saturation voltage.
+* L = 2 um for output resistance and matching. PG reaches VIN less one saturation
+* voltage, so the pass device can be turned fully off.
 xm3    DM   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4    PG   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -21,9 +22,9 @@ xm5    TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.5
 * 0.1 mA floor of an awake domain is high enough for it, the one at 50 uA is not.
 xm5w   TAIL NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fine boost, from 1% below target
-* Weak-inversion pair, so its threshold at 57% of a 2 uA tail (10 mV of FB) is
-* set by gm/I and holds under mismatch. The 12x tail gives at most 10 uA at about
+* fine boost, from about 2% below target
+* Weak-inversion pair, so its threshold at 57% of a 2 uA tail is set by gm/I and
+* holds under mismatch. The 12x tail gives at most 10 uA at about
 * 160 uS, low enough for the output pole at 0.1 mA.
 xmfa1  VIN  FB   FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfa2  FSP  VREF FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -34,16 +35,16 @@ xmfth  FBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.54 l=2 ad=1.32 as=1.32 pd=
 xmfd   FBG  FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* coarse boost, linear from 40% to 4% below target
-* Strong-inversion pair with W/L = 1/4, so the boost tapers over a wide range and
-* the ramp current is gone before VOUT arrives. Its threshold at 55% of a 4 uA
-* tail need not be precise. The 30x tail adds up to 50 uA for the ramp.
-xmca1  VIN  FB   CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmca2  CSP  VREF CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* coarse boost, tapering from 10% to 4% below target
+* Strong-inversion pair, so the boost tapers over a wide range and most of the
+* ramp current is gone before VOUT arrives. Its threshold at 55% of a 4 uA tail
+* need not be precise. The 30x tail adds up to 50 uA for the ramp.
+xmca1  VIN  FB   CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmca2  CSP  VREF CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca5  CTAIL NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmca3  CSP  CSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca4  CBG  CSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcth  CBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.55 as=2.55 pd=19.18 ps=19.18
+xmcth  CBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
 xmcd   CBG  CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc6   TAIL CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

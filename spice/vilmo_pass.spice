@@ -9,6 +9,7 @@
 xmp    VOUT PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller capacitor, 8 x 5.06 pF
+* One unit above the least that the error budget allows, for coupling at fast_hot.
 * The top plate sits on PG, because the bottom plate carries the larger substrate capacitance.
 xcc1   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -208,6 +208,13 @@ def test_pass_headroom_of_the_architecture():
     assert budget.pass_point("slow_cold", 5e-3, 250).vsg == pytest.approx(1.11, abs=0.01)
 
 
+def test_replica_share_matches_the_operating_point():
+    # tt closed-loop operating point: 0.345 uA at 55.4 uA of pass current and
+    # 23.7 uA at 5.027 mA
+    assert budget.replica_share("tt", 55.4e-6, 250) == pytest.approx(0.345e-6, rel=0.05)
+    assert budget.replica_share("tt", 5.027e-3, 250) == pytest.approx(23.7e-6, rel=0.05)
+
+
 def test_table_refuses_to_extrapolate():
     with pytest.raises(ValueError):
         budget.pass_point("tt", 5e-3, 10)
@@ -251,6 +258,10 @@ def test_pz_limit_and_astray_do_not_serve():
     assert budget.pz_dominant_hz(limited) is None
     astray = budget.parse_pz((CASES / "budget_pz_astray.log").read_text())
     assert budget.pz_dominant_hz(astray) is None
+    stalled = budget.parse_pz((CASES / "budget_pz_stalled.log").read_text())
+    assert budget.pz_dominant_hz(stalled) is None
+    pair = budget.PoleZero([complex(-10.0, 5.0), complex(-10.0, -5.0), complex(-100.0, 0.0)], [], False)
+    assert budget.pz_dominant_hz(pair) == pytest.approx(100.0 / (2 * math.pi))
 
 
 def test_pz_without_low_pole_does_not_serve():
@@ -369,28 +380,35 @@ def test_broken_netlists_fail():
 
 def test_loop_point_from_printed_values():
     blocks, top = reduced()
-    roles = budget.find_roles(budget.flatten(top, blocks), pg="xdut.pg", feedback="xdut.fb")
+    flat = budget.flatten(top, blocks)
+    devices = {device.path: device for device in flat}
+    roles = budget.find_roles(flat, pg="xdut.pg", feedback="xdut.fb")
     values = {vector: 0.0 for vector in budget.role_vectors(roles)}
-    mos = lambda path, parameter: f"@m.{path}.msky130_fd_pr__{'pfet' if path[-2:] in ('mp', 'mz', 'm4') else 'nfet'}_01v8[{parameter}]"
-    values[mos("xdut.xpass.xmp", "gm")] = 60e-3
-    values[mos("xdut.xpass.xmp", "gds")] = 2e-3
-    values[mos("xdut.xpass.xmp", "cgg")] = 3.3e-12
-    values[mos("xdut.xpass.xmp", "cgd")] = -0.01e-12
-    values[mos("xdut.xpass.xmp", "cgdo")] = 0.18e-12
-    values[mos("xdut.xea.xm2", "gds")] = 0.2e-6
-    values[mos("xdut.xea.xm4", "gds")] = 0.05e-6
-    values[mos("xdut.xpass.xmz", "gds")] = 10e-3
-    values[mos("xdut.xpass.xmw", "gds")] = 2.5e-3
+    printed = {
+        ("xdut.xpass.xmp", "gm"):    60e-3,
+        ("xdut.xpass.xmp", "gds"):   2e-3,
+        ("xdut.xpass.xmp", "cgg"):   3.3e-12,
+        ("xdut.xpass.xmp", "cgd"):   -0.01e-12,
+        ("xdut.xpass.xmp", "cgdo"):  0.18e-12,
+        ("xdut.xea.xm2", "gds"):     0.2e-6,
+        ("xdut.xea.xm4", "gds"):     0.05e-6,
+        ("xdut.xpass.xmz", "gds"):   10e-3,
+        ("xdut.xpass.xmw", "gds"):   2.5e-3,
+    }
+    for (path, parameter), value in printed.items():
+        values[budget.mos_vector(devices[path], parameter)] = value
     for device in roles.miller:
         values[budget.mim_vector(device)] = 5e-12
     for device in roles.divider:
         head, body = budget.res_vectors(device)
         values[head], values[body] = 0.4e3, 46e3
+
     point = budget.loop_point(roles, values)
     assert point.r1 == pytest.approx(4e6)
-    assert point.c1 == pytest.approx(50e-15 + 3.3e-12 - 0.19e-12 + 0.18e-12)
+    assert point.c1 == pytest.approx(50e-15 + 3.3e-12 - 0.01e-12)
     assert point.c_bridge == pytest.approx(0.19e-12)
     assert point.r2 == pytest.approx(1.0 / (2e-3 + 1.0 / 139.2e3))
+    assert point.c_load == pytest.approx(500e-15)
     assert point.cc == pytest.approx(10e-12)
     assert point.rz == pytest.approx(80.0)
     assert point.rz_nulling == pytest.approx(100.0)
@@ -424,10 +442,3 @@ def test_bench_refuses_an_empty_netlist(monkeypatch, tmp_path, capsys):
 def test_table_command(capsys):
     assert budget.main([]) == 0
     assert "Block sizes" in capsys.readouterr().out
-
-
-def test_replica_share_matches_the_operating_point():
-    # tt closed-loop operating point: 0.345 uA at 55.4 uA of pass current and
-    # 23.7 uA at 5.027 mA
-    assert budget.replica_share("tt", 55.4e-6, 250) == pytest.approx(0.345e-6, rel=0.05)
-    assert budget.replica_share("tt", 5.027e-3, 250) == pytest.approx(23.7e-6, rel=0.05)

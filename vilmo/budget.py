@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------------------
 BETA               = 1.0 / 1.4
 VOUT               = 1.40
-VREF               = 1.00
 C_LOAD             = 1.0e-9
 LOADS              = (50e-6, 0.1e-3, 1e-3, 5e-3)
 STEP_LOW           = 0.1e-3
@@ -35,11 +34,9 @@ CC_OVER_C1         = 8.0
 A1_MIN_DB          = 41.0
 LOOP_GAIN_MIN_DB   = 50.0
 PM_TARGET_DEG      = 50.0
-PM_LIMIT_DEG       = 45.0
 
 VSG_CHANGE_BUDGET  = 0.290
 DROOP_BUDGET       = 0.366
-DROOP_LIMIT        = 0.400
 VSG_HEADROOM       = 1.25
 
 I_BIAS             = 1.0e-6
@@ -47,7 +44,6 @@ I_DIVIDER          = 5.0e-6
 DIVIDER_ABOVE      = 2
 DIVIDER_BELOW      = 5
 GROUND_TARGET      = 30e-6
-GROUND_LIMIT       = 60e-6
 
 FINGER_WIDTH       = 10.0       # um, pass device and Mz
 FINGER_STEP        = 10
@@ -132,50 +128,50 @@ AMPLIFIER = {
 }
 PAIR_CURRENT = 1.25e-6
 
-# Nulling device finger, pfet_01v8 W = 10 um, L = 0.35 um, at zero drain-source
+# Nulling device finger, pfet_01v8 W = 10 um, L = 0.25 um, at zero drain-source
 # voltage, its gate held by a diode-connected twin on VOUT that carries the
 # listed current. Source and body on VOUT.
 #   diode current   channel conductance
 MZ_FINGER = {
     "tt": np.array([
-        (0.05e-6,  1.3902e-06),
-        (0.1e-6,   2.7341e-06),
-        (0.2e-6,   5.3212e-06),
-        (0.5e-6,   1.2488e-05),
-        (1.0e-6,   2.3087e-05),
-        (2.0e-6,   4.1212e-05),
-        (5.0e-6,   8.3569e-05),
-        (10.0e-6,  1.3667e-04),
-        (20.0e-6,  2.1646e-04),
-        (50.0e-6,  3.8173e-04),
+        (0.05e-6,  1.1638e-06),
+        (0.1e-6,   2.2693e-06),
+        (0.2e-6,   4.4024e-06),
+        (0.5e-6,   1.0430e-05),
+        (1.0e-6,   1.9698e-05),
+        (2.0e-6,   3.6374e-05),
+        (5.0e-6,   7.7956e-05),
+        (10.0e-6,  1.3285e-04),
+        (20.0e-6,  2.1800e-04),
+        (50.0e-6,  3.9877e-04),
     ]),
     "slow_cold": np.array([
-        (0.05e-6,  1.5069e-06),
-        (0.1e-6,   2.9575e-06),
-        (0.2e-6,   5.7390e-06),
-        (0.5e-6,   1.3407e-05),
-        (1.0e-6,   2.4692e-05),
-        (2.0e-6,   4.3924e-05),
-        (5.0e-6,   8.8761e-05),
-        (10.0e-6,  1.4495e-04),
-        (20.0e-6,  2.2940e-04),
-        (50.0e-6,  4.0408e-04),
+        (0.05e-6,  1.0660e-06),
+        (0.1e-6,   2.0786e-06),
+        (0.2e-6,   4.0384e-06),
+        (0.5e-6,   9.6317e-06),
+        (1.0e-6,   1.8370e-05),
+        (2.0e-6,   3.4417e-05),
+        (5.0e-6,   7.5591e-05),
+        (10.0e-6,  1.3130e-04),
+        (20.0e-6,  2.1898e-04),
+        (50.0e-6,  4.0661e-04),
     ]),
     "fast_hot": np.array([
-        (0.05e-6,  1.2771e-06),
-        (0.1e-6,   2.5088e-06),
-        (0.2e-6,   4.8869e-06),
-        (0.5e-6,   1.1515e-05),
-        (1.0e-6,   2.1380e-05),
-        (2.0e-6,   3.8352e-05),
-        (5.0e-6,   7.8189e-05),
-        (10.0e-6,  1.2824e-04),
-        (20.0e-6,  2.0355e-04),
-        (50.0e-6,  3.5989e-04),
+        (0.05e-6,  1.1882e-06),
+        (0.1e-6,   2.3173e-06),
+        (0.2e-6,   4.4938e-06),
+        (0.5e-6,   1.0610e-05),
+        (1.0e-6,   1.9918e-05),
+        (2.0e-6,   3.6436e-05),
+        (5.0e-6,   7.6895e-05),
+        (10.0e-6,  1.2958e-04),
+        (20.0e-6,  2.1076e-04),
+        (50.0e-6,  3.8293e-04),
     ]),
 }
-MZ_LENGTH      = 0.35       # um
-REPLICA_DIODE  = 2          # fingers of the Mz gate diode
+MZ_LENGTH          = 0.25       # um
+REPLICA_DIODE      = 2          # fingers of the Mz gate diode
 
 # Drain of the replica finger on its nfet_01v8 diode (W = 2 um, L = 1 um), from
 # the closed-loop operating point of the regulator at tt, 50 uA and 5 mA.
@@ -353,8 +349,9 @@ def _tail_mirror(low, high):
 
 
 def replica_share(corner, load, fingers):
-    # The replica finger sees VOUT less its diode voltage more source-drain
-    # voltage than the pass device, so it carries more than 1/fingers.
+    # The replica finger has VOUT less its diode voltage of source-drain
+    # voltage above that of the pass device, so it carries more than 1/fingers
+    # of the pass current.
     point = pass_point(corner, load, fingers)
     share = load / fingers
     for _ in range(3):
@@ -743,7 +740,7 @@ def find_roles(devices, pg, feedback, vout="vout"):
 
     wiring = {pg: 0.0, vout: 0.0}
     for device in devices:
-        if device.path.split(".")[-1][0] == "c" and device.model not in (MIM_MODEL,):
+        if device.path.split(".")[-1].startswith("c"):
             for node, other in (device.nodes, device.nodes[::-1]):
                 if node in wiring and other in AC_GROUND:
                     wiring[node] += spice_number(device.model)
@@ -870,10 +867,14 @@ def parse_pz(text):
 
 
 def pz_dominant_hz(result, limit_hz=1e6, cancel=0.01):
-    # The open loop is stable, so a pole in the right half plane means that
-    # the search went astray. A real pole with a zero within 1% is a cancelled
-    # pair of a bias node, not the loop's pole.
+    # The open loop is stable and its devices are distinct, so a pole in the
+    # right half plane or one found more than twice means that the search
+    # went astray. A real pole with a zero within 1% is a cancelled pair of a
+    # bias node, not the loop's pole.
     if result.limited or any(pole.real > 0.0 for pole in result.poles):
+        return None
+    if any(sum(abs(other - pole) <= 1e-9 * abs(pole) for other in result.poles) > 2
+           for pole in result.poles):
         return None
     real = [pole.real for pole in result.poles
             if pole.real < 0.0 and abs(pole.imag) <= 1e-6 * abs(pole.real)
@@ -936,12 +937,11 @@ class Environment(NamedTuple):
     folder: Path
     header: Path
     netlist: Path
-    corner: str
     vdd: float
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
@@ -956,7 +956,7 @@ def environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
-    return Environment(folder, header.resolve(), netlist.resolve(), os.environ["SIGNOFF_CORNER"], vdd)
+    return Environment(folder, header.resolve(), netlist.resolve(), vdd)
 
 
 def _deck(title, env, body, control):
@@ -988,8 +988,8 @@ def run_ngspice(env, name, text, allow_failure=False):
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=env.folder,
-                                capture_output=True, text=True, timeout=900)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                capture_output=True, text=True)
+    except OSError as error:
         if allow_failure:
             return None
         raise BenchError(f"ngspice did not run {deck}: {error}") from None
