@@ -1,0 +1,84 @@
+.. ---------------------------------------------------------------------------
+.. notes.rst   design failures met while building, with cause and fix
+.. ---------------------------------------------------------------------------
+
+VILMO Design Notes
+==================
+
+Each note below records a failure that a schematic simulation showed while the
+first cut was built, its cause and the fix that is now in the netlists. The
+figures come from ``signoff sim`` runs of the schematic at the corner named.
+
+1 Wake-Up Overshoot With a Switching Boost
+------------------------------------------
+
+The first boost was one weak-inversion steering pair with a threshold at 60% of
+its tail and a tail gain of 150. At 0.1 mA and tt VOUT overshot to 1.50 V and
+took more than 5 us to return. The boost switched off within a few millivolts of
+its threshold, while the pass device still carried about 1.5 mA of ramp current
+into the 1 nF domain. VOUT then rose until the Miller path had lifted PG by the
+source-gate change from 1.6 mA to 0.1 mA, about 0.2 V. The fix splits the boost
+into a coarse stage that tapers from 10% to 4% below target and a fine stage of
+at most 10 uA from about 2% below target, so little ramp current is left when
+VOUT arrives.
+
+2 Wake-Up Stalled Short of the Band
+-----------------------------------
+
+A strong-inversion steering pair with its threshold at 55% of the tail ended
+the boost 5% below target at tt and 6% at slow_cold. The unboosted loop, with a
+time constant of about 1.8 us, then needed 5.8 us (tt) and 6.8 us (slow_cold)
+after EN to bring VOUT into the 1% band at 1 mA. The fine weak-inversion stage
+of note 1 and a window tail of 2.5 uA, which doubles the crossover while the
+boost timer runs, brought the wake-up to 2.9 us (tt) and 3.4 us (slow_cold).
+
+3 Boost Timer Too Short
+-----------------------
+
+The timer mirror of W = 0.5 um and L = 2 um into 1 pF ended the boost 3.3 us
+(fast_hot) to 4.2 us (slow_cold) after EN, against the 6 us that the wake-up
+plan needs. Its current was about three times the ratio of the mirror, from the
+narrow-width effect. A device of W = 0.42 um and L = 4 um into 1.4 pF now ends
+the window 9.7 us (fast_hot) to 11 us (slow_cold) after EN.
+
+4 Nulling Resistance Not Tracking 1/gm_p
+----------------------------------------
+
+With Mz and its replica diode at L = 0.15 um, Rz gm_p rose from 1.5 at 50 uA to
+5.1 at 5 mA. Drain-induced barrier lowering in the diode, whose drain sits at
+its gate, made Rz fall only half as fast as 1/gm_p. At L = 0.35 um the ratio was
+flat within 2.4 times over load and corner, but see note 5. At L = 0.25 um with
+160 fingers of Mz, the budget bench gives 1.37 to 2.80 at every load and corner.
+
+5 Inner Plate Left Behind in the Wake Ramp
+------------------------------------------
+
+At slow_cold and 1.70 V the inner plate of Cc lagged VOUT by 210 mV during the
+ramp with a 5 um wake bypass and Mz at L = 0.35 um. The bypass turns off at
+VIN less its threshold with body effect, and Mz turns on only at its own
+threshold, and at 1.70 V and -20 C these barely overlap. A 20 um bypass and Mz
+at L = 0.25 um bring the gap to 82 mV, which the project row wake_plate holds.
+
+6 Loop Gain Above Unity at 100 MHz
+----------------------------------
+
+Plain voltage injection at FB gave |T| rising back to 1.4 at 100 MHz at 50 uA,
+because the amplifier's input capacitance loads the 57 kOhm source impedance of
+the divider. The loop bench now combines a voltage and a current injection at
+the same point, which near crossover agrees with voltage injection alone.
+
+7 VOUT Pulled Below VSS by the Bench Load
+-----------------------------------------
+
+An ideal current sink of 0.1 mA turned on with EN pulled VOUT to -0.15 V before
+the pass device conducted. The bench load now has the compliance of a real
+current sink, fading out below about 100 mV.
+
+8 Window Tail of 5 uA
+---------------------
+
+A window tail of 5 uA, three times the nominal crossover near balance, shortened
+the wake-up at 1 mA to 2.1 us (fast_hot). It also raised the worst error of the
+duty cycle at fast_hot to 3.05%, in the settled window after the step inside the
+boost window at 0.1 mA, and the undershoot at fast_hot to 335 mV. The window
+tail stays at 2.5 uA.
