@@ -82,3 +82,13 @@ the wake-up at 1 mA to 2.1 us (fast_hot). It also raised the worst error of the
 duty cycle at fast_hot to 3.05%, in the settled window after the step inside the
 boost window at 0.1 mA, and the undershoot at fast_hot to 335 mV. The window
 tail stays at 2.5 uA.
+
+9 Discharge Switch Ahead of the PG Clamp
+----------------------------------------
+
+When EN fell, ENB passed 0.6 V after 26 ns at tt, while the clamp needed 145 ns
+(tt) to 266 ns (slow_cold) to bring the pass device below 0.45 V of source-gate
+voltage, because it must also move the charge of Cc. The discharge switch then
+conducted while the pass device still did. The inverter's pull-up is now 4 um
+long into 1 pF, which puts ENB 97 ns (fast_hot) to 266 ns (slow_cold) behind the
+pass turn-off. The project row clamp_lead holds this order.

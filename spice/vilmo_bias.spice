@@ -4,12 +4,15 @@
 .subckt vilmo_bias VIN VSS IBIAS EN ENB NBIAS NBOOST
 
 * input switch and diode, 1 uA
-* The switch opens while EN is low, so the bench source stops conducting.
+* The switch opens while EN is low, so the bench source stops conducting. The
+* diode is 4 um by 2 um, the unit of every mirror that follows. Kill devices are
+* of minimum size, because each only sinks a diode current of 1 uA.
 xmsw   IBIAS EN  NBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb0   NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmk0   NBIAS ENB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost mirror, 1 uA onto NBOOST
+* The PMOS pair is 1 um long, which keeps the PB node fast at wake-up.
 xmb1   PB    NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp1   PB    PB   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2   NBOOST PB  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,7 +21,8 @@ xmk1   NBOOST ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * boost timer
 * A narrow copy of the boost mirror, about 75 nA, charges 1.4 pF. The kill device
-* takes NBOOST down once TC passes its threshold, 8 to 14 us after the bias arrives.
+* takes NBOOST down once TC passes its threshold, 9.7 to 11 us after EN at the
+* three corners. Its L of 0.5 um softens the end of the window.
 xmp3   TC    PB   VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xct1   TC    VSS  sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 xmk2   TC    ENB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

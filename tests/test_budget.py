@@ -245,7 +245,7 @@ def test_tail_mirror_lands_in_range():
 # ---------------------------------------------------------------------------
 
 def test_pz_dominant_skips_cancelled_pairs():
-    result = budget.parse_pz((CASES / "budget_pz_clean.log").read_text())
+    result = budget.parse_pz((CASES / "budget_pz_clean.txt").read_text())
     assert not result.limited
     assert budget.pz_dominant_hz(result) == pytest.approx(40.0, rel=1e-9)
     reversed_order = budget.PoleZero(result.poles[::-1], result.zeros[::-1], False)
@@ -253,12 +253,12 @@ def test_pz_dominant_skips_cancelled_pairs():
 
 
 def test_pz_limit_and_astray_do_not_serve():
-    limited = budget.parse_pz((CASES / "budget_pz_limited.log").read_text())
+    limited = budget.parse_pz((CASES / "budget_pz_limited.txt").read_text())
     assert limited.limited
     assert budget.pz_dominant_hz(limited) is None
-    astray = budget.parse_pz((CASES / "budget_pz_astray.log").read_text())
+    astray = budget.parse_pz((CASES / "budget_pz_astray.txt").read_text())
     assert budget.pz_dominant_hz(astray) is None
-    stalled = budget.parse_pz((CASES / "budget_pz_stalled.log").read_text())
+    stalled = budget.parse_pz((CASES / "budget_pz_stalled.txt").read_text())
     assert budget.pz_dominant_hz(stalled) is None
     pair = budget.PoleZero([complex(-10.0, 5.0), complex(-10.0, -5.0), complex(-100.0, 0.0)], [], False)
     assert budget.pz_dominant_hz(pair) == pytest.approx(100.0 / (2 * math.pi))
@@ -271,7 +271,7 @@ def test_pz_without_low_pole_does_not_serve():
 
 def test_pz_without_poles_fails():
     with pytest.raises(budget.BenchError):
-        budget.parse_pz((CASES / "budget_pz_empty.log").read_text())
+        budget.parse_pz((CASES / "budget_pz_empty.txt").read_text())
 
 
 def one_pole(frequency, pole, gain=3000.0):
