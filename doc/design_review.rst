@@ -30,7 +30,7 @@ run yet and stands in signoff/pending.
      - The coarse and fine boosts act only while FB is below VREF by their
        thresholds (about 4% and 2% of VOUT), so no boost acts at balance. Only the
        window tail (2.5 uA) raises the crossover near balance, to about twice
-       its nominal value, until the timer ends after 8 to 14 us.
+       its nominal value, until the timer ends 10 to 11 us after EN.
      - Rows function_typical and function_corners (the cycle bench wakes at
        0.1 mA with a step inside the boost window and judges every settled
        window), and the project row wake_light.
@@ -59,8 +59,8 @@ run yet and stands in signoff/pending.
      - Wake-up timeline: step 2 was budgeted at 0.5 us, and a timer ending
        before the output settles leaves the last percent to a slow loop.
      - medium
-     - The boosts end on VOUT, not on time. The timer runs 8 to 14 us and
-       only starts once the bias has arrived.
+     - The boosts end on VOUT, not on time. The timer runs 10 to 11 us
+       after EN and only starts once the bias has arrived.
      - Row wake_time at every corner. The sf and fs crossings are a later
        stage.
    * - 6
