@@ -46,30 +46,32 @@ capacitors.
 ## 2 Results
 
 The figures in the following table come from `signoff run signoff/vilmo.toml` on
-commit a2858bb, ending SIGNOFF OPEN. Every figure comes from the transistor
+commit f7f6024, ending SIGNOFF OPEN. Every figure comes from the transistor
 schematic with estimated wire loads. No layout is drawn yet, and the model row is
 not measured because the model is not built. Rows whose limit has no unit are
-ratios. wake_light, rz_gm and wake_plate are the project's own rows, the rest are
-the specification's. The worst figure is given with the corner and parameters
-that produced it.
+ratios. wake_light, rz_gm, wake_plate, clamp_lead and discharge_time are the
+project's own rows, the rest are the specification's. The worst figure is given
+with the corner and parameters that produced it.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | function_typical | ≤ 2.5 % | 1.291 % | tt | met |
 | function_corners | ≤ 2.5 % | 1.998 % | fast_hot | met |
-| wake_time | ≤ 5.0 us | 3.41 us | slow_cold | met |
+| wake_time | ≤ 5.0 us | 3.413 us | slow_cold | met |
 | undershoot | ≤ 400 mV | 312.7 mV | fast_hot | met |
 | overshoot | ≤ 400 mV | 248.3 mV | fast_hot | met |
 | phase_margin | ≥ 45 deg | 61.99 deg | tt iload=50u | met |
 | vout_accuracy | ≥ -2.5, ≤ 2.5 % | 0.4164 % | fast_hot iload=100u temp=85 vdd=1.7 | met |
-| vout_mismatch | ≥ -2.5, ≤ 2.5 % | 0.8963 % | slow_cold iload=100u temp=85, 3sigma of 30 samples | met |
+| vout_mismatch | ≥ -2.5, ≤ 2.5 % | 0.8962 % | slow_cold iload=100u temp=85, 3sigma of 30 samples | met |
 | ground_current | ≤ 60 uA | 12.29 uA | tt | met |
-| shutdown_current | ≤ 0.5 uA | 0.02065 uA | slow_cold temp=85 | met |
+| shutdown_current | ≤ 0.5 uA | 0.01804 uA | slow_cold temp=85 | met |
 | psrr_1k | ≥ 35 dB | 36.16 dB | slow_cold | met |
-| model_undershoot | ≥ -20, ≤ 20 % | not measured | | pending: model not built |
-| wake_light | ≤ 5.0 us | 4.513 us | slow_cold iload=100u | met |
+| model_undershoot | ≥ -20, ≤ 20 % | not measured | | pending, model not built |
+| wake_light | ≤ 5.0 us | 4.516 us | slow_cold iload=100u | met |
 | rz_gm | ≥ 1, ≤ 3  | 2.795  | slow_cold | met |
-| wake_plate | ≤ 100 mV | 82.04 mV | slow_cold iload=100u | met |
+| wake_plate | ≤ 100 mV | 81.83 mV | slow_cold iload=100u | met |
+| clamp_lead | ≥ 20, ≤ 2000 ns | 97.2 ns | fast_hot temp=85 | met |
+| discharge_time | ≥ 0.1, ≤ 10 us | 1.832 us | fast_hot temp=85 | met |
 | undershoot_stretch | ≤ 300 mV | 312.7 mV | fast_hot | missed (stretch) |
 | psrr_10k | ≥ 25 dB | 18.43 dB | fast_hot | missed (stretch) |
 | budget_dominant_pole | ≥ -30, ≤ 30 % | 0.846 % | slow_cold | met against the AC pole, pz failed (stretch) |
