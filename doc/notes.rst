@@ -92,3 +92,14 @@ voltage, because it must also move the charge of Cc. The discharge switch then
 conducted while the pass device still did. The inverter's pull-up is now 4 um
 long into 1 pF, which puts ENB 97 ns (fast_hot) to 266 ns (slow_cold) behind the
 pass turn-off. The project row clamp_lead holds this order.
+
+10 Coarse Boost Tried Further Out and Narrower
+----------------------------------------------
+
+Two changes to the coarse stage made the wake-up slower. A steering pair of
+W = 1 um and L = 4 um lost its tail headroom at slow_cold, because its gates
+need a large gate-source voltage while FB is still near 0 V, so VOUT was only at
+0.59 V 2.5 us after EN. Moving the coarse threshold from 55% to 60% of its tail
+left more of the ramp to the fine stage and lengthened the wake-up at 1 mA from
+2.9 to 3.4 us (tt) and from 3.4 to 4.0 us (slow_cold). The pair is W = 2 um and
+L = 2 um, with its threshold at 55%.

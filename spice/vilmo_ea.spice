@@ -15,6 +15,8 @@ xm3    DM   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm4    PG   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, 2.5 uA from the 1 uA diode of the bias block
+* Above the 2.07 to 2.29 uA that the error budget allows, because the loop bench
+* measured a crossover of 75 to 88 kHz and 62 deg of margin at 50 uA with it.
 xm5    TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * window tail, 2.5 uA more while the boost timer runs

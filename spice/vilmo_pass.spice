@@ -22,12 +22,15 @@ xcc8   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * nulling device, triode, on the VOUT side
 * W/L of Mz against its replica diode sets Rz gm_p between 1.4 and 2.8 from 50 uA
-* to 5 mA. L = 0.25 um, because drain-induced barrier lowering of a 0.15 um diode
-* made Rz fall only half as fast as 1/gm_p, and a longer one turns on too late
-* in the wake ramp at ss and -20 C.
+* to 5 mA. 160 fingers, fewer than the 181 that the error budget centres on,
+* because the budget bench measured 2.80 at slow_cold and 5 mA with 160.
+* L = 0.25 um, because drain-induced barrier lowering of a 0.15 um diode made Rz
+* fall only half as fast as 1/gm_p, and a longer one turns on too late in the
+* wake ramp at ss and -20 C.
 xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * replica of one pass finger, 1/250 of the pass current
+* The NMOS mirror is 1:1 at L = 1 um, for matching at currents down to 0.2 uA.
 xmr1   RD   PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn1   RD   RD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2   ZG   RD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,7 +48,7 @@ xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2 ad=2.9 as=2.9 
 * because the two barely overlap at 1.70 V and -20 C.
 xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* plate hold while EN is low
+* plate hold while EN is low, minimum size because it only holds the plate at rest
 xmh    CZ   ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
