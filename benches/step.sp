@@ -10,23 +10,21 @@ xdut      vin        0   en  vref  ibias  vout  vilmo
 * EN rises at 1 us from the discharged state
 vendrive  enb_drive  0   pwl(0 {vdd}  1u {vdd}  1.001u 0)
 
-* load steps, 100 ns edges
-* The first six edges fall inside the boost window, before 8 us after EN, and
-* include a quick release and return. The last two follow a long settle.
+* load steps, 100 ns edges, 6 us apart
+* Each edge is followed by a window long enough to settle in. The first falls
+* inside the boost window and the second at its end.
 vload_set load_set   0   pwl(
 +  0      0.1m
 +  5.5u   0.1m   5.6u   5m
-+  6.5u   5m     6.6u   0.1m
-+  7.2u   0.1m   7.3u   5m
-+  7.7u   5m     7.8u   0.1m
-+  8.1u   0.1m   8.2u   5m
-+  8.8u   5m     8.9u   0.1m
-+  23u    0.1m   23.1u  5m
-+  33u    5m     33.1u  0.1m )
++  11.5u  5m     11.6u  0.1m
++  17.5u  0.1m   17.6u  5m
++  23.5u  5m     23.6u  0.1m
++  29.5u  0.1m   29.6u  5m
++  35.5u  5m     35.6u  0.1m )
 
 .control
 save vout load_set xdut.xpass.zg
-tran 5n 43u 0 10n
+tran 5n 42u 0 10n
 
 * record for the step figures
 * iload is the current that the sink is set to draw. It stays at 0.1 mA
@@ -39,10 +37,10 @@ wrdata step.txt vout iload
 
 * nulling device gate-source excursion
 let vsg_mz = v(vout) - v(xdut.xpass.zg)
-meas tran mz_early_max max vsg_mz from=5.4u to=11u
-meas tran mz_early_min min vsg_mz from=5.4u to=11u
-meas tran mz_late_max  max vsg_mz from=22.9u to=43u
-meas tran mz_late_min  min vsg_mz from=22.9u to=43u
+meas tran mz_early_max max vsg_mz from=5.4u to=17u
+meas tran mz_early_min min vsg_mz from=5.4u to=17u
+meas tran mz_late_max  max vsg_mz from=17u to=42u
+meas tran mz_late_min  min vsg_mz from=17u to=42u
 let mz_swing = 1e3 * (mz_early_max - mz_early_min)
 let mz_late  = 1e3 * (mz_late_max - mz_late_min)
 if mz_late > mz_swing

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vilmo.measure import (MeasurementError, enable_time, load_edges, loop_margin, read_columns,
-                           step_excursions, wake_time)
+from vilmo.measure import (MeasurementError, enable_time, load_edges, loop_margin, ramp_figures, read_columns,
+                           step_excursions, step_settling, wake_time)
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -227,9 +227,47 @@ def test_enable_threshold_follows_vin():
 
 def test_wake_is_zero_when_vout_never_leaves_the_band():
     time, vin, ven, _ = wake_record(lambda elapsed: elapsed, start=0.0)
-    vout = 1.4 + 0.005 * np.sin(2 * np.pi * 1e6 * time)
-    vout[-1] = 1.4
+    vout = 1.4 + 0.003 * np.sin(2 * np.pi * 1e6 * time)
     assert wake_time(time, vin, ven, vout, 1.40) == 0.0
+
+
+def test_wake_refuses_a_record_that_never_settles():
+    # ringing that decays too slowly to hold 0.25% over the last microsecond
+    tau = 30e-6
+    ringing = lambda elapsed: 1.4 * (1 - np.exp(-elapsed / tau) * np.cos(2 * np.pi * 0.5e6 * elapsed))
+    time, vin, ven, vout = wake_record(ringing, start=1.3e-6)
+    with pytest.raises(MeasurementError, match="does not settle"):
+        wake_time(time, vin, ven, vout, 1.40)
+
+    ramping = lambda elapsed: 1.3 + 0.01 * elapsed / 1e-6
+    time, vin, ven, vout = wake_record(ramping, start=1.3e-6, stop=10e-6)
+    with pytest.raises(MeasurementError, match="does not settle"):
+        wake_time(time, vin, ven, vout, 1.40)
+
+
+def test_wake_from_the_last_enable_edge():
+    tau = 0.5e-6
+    time, vin, ven, vout = wake_record(lambda elapsed: 1.4 * (1 - np.exp(-elapsed / tau)), start=6.0e-6)
+    # EN low from 5 to 5.5 us, high again before VOUT starts
+    ven = np.where((time > 5.0e-6) & (time < 5.5e-6), 0.0, ven)
+    assert enable_time(time, vin, ven, "last") == pytest.approx(5.5e-6, abs=2e-9)
+    assert wake_time(time, vin, ven, vout, 1.40, "last") == pytest.approx(0.5e-6 + tau * math.log(100), abs=3e-9)
+
+
+def test_ramp_from_vin_at_1v70():
+    tau = 0.5e-6
+    time = np.arange(40001) * STEP_NS
+    vin = np.clip(1.80 * time / 20e-6, 0, 1.80)
+    vout = np.where(time > 19e-6, 1.4 * (1 - 0.5 * np.exp(-(time - 19e-6) / tau)), 0.0)
+    seconds, peak = ramp_figures(time, vin, vout, 1.40)
+    # VIN passes 1.70 V at 18.889 us, VOUT settles at 19 us + tau ln 50
+    assert seconds == pytest.approx(19e-6 + tau * math.log(50) - 1.70 / 1.80 * 20e-6, abs=3e-9)
+    assert peak == pytest.approx(0.0, abs=1e-9)
+
+    bump = vout * (1 + 0.02 * np.exp(-((time - 35e-6) / 0.3e-6) ** 2))
+    assert ramp_figures(time, vin, bump, 1.40)[1] == pytest.approx(2.0, abs=1e-3)
+    with pytest.raises(MeasurementError, match="never reaches"):
+        ramp_figures(time, vin * 0.9, vout, 1.40)
 
 
 def test_wake_refuses_an_enable_that_never_rises():
@@ -383,6 +421,25 @@ def test_read_columns_refuses_missing_and_binary_files(tmp_path):
 # Command line
 # ---------------------------------------------------------------------------
 
+def test_gain_margin_of_three_equal_poles():
+    # 1000 / (1 + j f/1 MHz)^3 turns through -180 deg at sqrt(3) MHz, where
+    # its magnitude is 1000/8, so the margin is -42 dB: an unstable loop
+    # reads as a negative margin, never as a pass.
+    frequency = decade_sweep(start=1.0, stop=1e9, per_decade=200)
+    gain = 1000 / (1 + 1j * frequency / 1e6) ** 3
+    figures = loop_margin(frequency, gain)
+    assert figures.gm_db == pytest.approx(-20 * math.log10(125), abs=0.01)
+
+    gain = 4 / (1 + 1j * frequency / 1e6) ** 3
+    assert loop_margin(frequency, gain).gm_db == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_gain_margin_of_two_poles_is_bounded_by_the_sweep_end():
+    frequency = decade_sweep()
+    figures = loop_margin(frequency, two_pole(frequency, 1000, 100, 400e3))
+    assert figures.gm_db == pytest.approx(-20 * math.log10(abs(two_pole(1e8, 1000, 100, 400e3))), abs=1e-6)
+
+
 def test_cli_loop(tmp_path):
     frequency = decade_sweep()
     gain = two_pole(frequency, 1000, 100, 400e3)
@@ -392,7 +449,7 @@ def test_cli_loop(tmp_path):
     result = run_cli("loop", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert list(figures) == ["pm_deg", "ugf_hz", "dc_gain_db"]
+    assert list(figures) == ["pm_deg", "ugf_hz", "dc_gain_db", "gm_db"]
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.02)
     assert figures["ugf_hz"] == pytest.approx(ugf, rel=1e-3)
     assert figures["dc_gain_db"] == pytest.approx(60.0, abs=1e-3)
@@ -412,7 +469,8 @@ def test_cli_wake(tmp_path):
     result = run_cli("wake", "--target", "1.40", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert list(figures) == ["wake_us"]
+    assert list(figures) == ["wake_us", "overshoot_pct"]
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["wake_us"] == pytest.approx(0.295 + 0.5 * math.log(100), abs=2e-3)
 
     result = run_cli("wake", "--target", "1.80", folder=tmp_path)
@@ -421,16 +479,43 @@ def test_cli_wake(tmp_path):
     assert result.stdout == ""
 
 
-def test_cli_step(tmp_path):
+def settling_record():
+    # first-order recovery after each edge, 0.4 and 0.8 us time constants
+    iload = [(0, 0.1), (2.0, 0.1), (2.1, 5.0), (10.0, 5.0), (10.1, 0.1), (18.0, 0.1)]
+    time, _, iload = pwl_record(iload, [(0, 1.4), (18.0, 1.4)], stop=18e-6)
+    vout = np.full_like(time, 1.400)
+    rise = time > 2.002e-6
+    vout[rise] = 1.395 - 0.25 * np.exp(-(time[rise] - 2.002e-6) / 0.4e-6)
+    fall = time > 10.002e-6
+    vout[fall] = 1.400 + 0.20 * np.exp(-(time[fall] - 10.002e-6) / 0.8e-6)
+    return time, vout, iload
+
+
+def test_step_settling_after_every_edge():
+    time, vout, iload = settling_record()
+    # 1% of 1.395 V against 250 mV, and of 1.400 V against 200 mV
+    first = 0.4e-6 * math.log(0.25 / (0.01 * 1.395))
+    second = 0.8e-6 * math.log(0.20 / (0.01 * 1.400))
+    assert step_settling(time, vout, iload) == pytest.approx(max(first, second), abs=3e-9)
+
+
+def test_step_settling_refuses_an_edge_that_does_not_settle():
     time, vout, iload = step_record((0.250, 0.290), (0.180, 0.200))
+    with pytest.raises(MeasurementError, match="does not settle"):
+        step_settling(time, vout, iload)
+
+
+def test_cli_step(tmp_path):
+    time, vout, iload = settling_record()
     write_record(tmp_path / "step.txt", {"time": time, "vout": vout, "iload": iload})
 
     result = run_cli("step", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert list(figures) == ["undershoot_mv", "overshoot_mv"]
-    assert figures["undershoot_mv"] == pytest.approx(290.0, abs=1e-3)
-    assert figures["overshoot_mv"] == pytest.approx(200.0, abs=1e-3)
+    assert list(figures) == ["undershoot_mv", "overshoot_mv", "settle_us"]
+    assert figures["undershoot_mv"] == pytest.approx(255.0, abs=1)
+    assert figures["overshoot_mv"] == pytest.approx(205.0, abs=1)
+    assert figures["settle_us"] == pytest.approx(0.8 * math.log(0.20 / 0.014), abs=3e-3)
 
 
 CLI_RECORDS = {
@@ -454,6 +539,19 @@ def test_cli_refuses_bad_records(tmp_path, bench):
         assert result.returncode == 1, text
         assert message in result.stderr
         assert result.stdout == ""
+
+
+def test_cli_settle(tmp_path):
+    time = np.arange(20001) * STEP_NS
+    vout = 1.4 + 0.2 * np.exp(-time / 1e-6)
+    write_record(tmp_path / "settle.txt", {"time": time, "vout": vout})
+    result = run_cli("settle", "--target", "1.40", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["settle_us"] == pytest.approx(math.log(0.2 / 0.014), abs=2e-3)
+
+    write_record(tmp_path / "settle.txt", {"time": time, "vout": 1.30 + 0.01 * time / 1e-6})
+    result = run_cli("settle", "--target", "1.40", folder=tmp_path)
+    assert result.returncode == 1 and "does not settle" in result.stderr
 
 
 def test_cli_needs_a_record_and_a_target():

@@ -12,7 +12,10 @@ import numpy as np
 
 EDGE_FRACTION  = 0.02    # of the full iload range
 WAKE_BAND      = 0.01    # of the final VOUT
+HOLD_BAND      = 0.0025  # final VOUT must hold within this over the hold window
+HOLD_TIME      = 1e-6    # s, at the end of a record or of a load-step window
 TARGET_WINDOW  = 0.10    # final VOUT against --target
+RAMP_START     = 1.70    # V, VIN from which a supply ramp is timed
 
 
 class MeasurementError(Exception):
@@ -23,6 +26,7 @@ class LoopFigures(NamedTuple):
     pm_deg: float
     ugf_hz: float
     dc_gain_db: float
+    gm_db: float
 
 
 class Edge(NamedTuple):
@@ -164,51 +168,102 @@ def loop_margin(frequency, loop_gain):
         margins.append((margin, ugf))
     pm_deg, ugf_hz = min(margins, key=lambda pair: pair[0])
 
-    return LoopFigures(pm_deg, ugf_hz, 20 * log_magnitude[0])
+    # gain margin, worst over the phase crossings of -180 deg. A sweep whose
+    # phase never gets there bounds the margin from below by its last gain.
+    lag = 180 + phase
+    turns = np.flatnonzero(np.sign(lag[:-1]) != np.sign(lag[1:]))
+    gains = [log_magnitude[i] + lag[i] / (lag[i] - lag[i + 1]) * (log_magnitude[i + 1] - log_magnitude[i])
+             for i in turns]
+    gm_db = -20 * max(gains) if gains else -20 * log_magnitude[-1]
+
+    return LoopFigures(pm_deg, ugf_hz, 20 * log_magnitude[0], gm_db)
 
 
 # ---------------------------------------------------------------------------
 # Wake-up
 # ---------------------------------------------------------------------------
 
-def enable_time(time, vin, ven):
-    """First instant at which EN rises through VIN/2."""
+def enable_time(time, vin, ven, edge="first"):
+    """Instant at which EN rises through VIN/2, at its first or last rising edge."""
     time, arrays = _as_arrays("time", time, False, vin=vin, ven=ven)
     above = arrays["ven"] - arrays["vin"] / 2
     rises = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0))
     if not rises.size:
         raise MeasurementError("EN never rises through VIN/2")
-    i = rises[0]
+    i = rises[0] if edge == "first" else rises[-1]
     return _crossing(time[i], time[i + 1], above[i], above[i + 1], 0.0)
 
 
-def wake_time(time, vin, ven, vout, target):
+def held_value(time, vout, end, hold=HOLD_TIME):
+    """Mean VOUT over the hold window that ends at end, which it must not leave."""
+    inside = (time >= end - hold) & (time <= end)
+    if np.count_nonzero(inside) < 2 or time[0] > end - hold:
+        raise MeasurementError(f"the record holds no {hold * 1e6:g} us window before {end * 1e6:g} us")
+    final = vout[inside].mean()
+    spread = np.abs(vout[inside] - final).max()
+    if spread > HOLD_BAND * abs(final):
+        raise MeasurementError(f"VOUT does not settle: it moves {spread * 1e3:.3g} mV in the last "
+                               f"{hold * 1e6:g} us before {end * 1e6:g} us")
+    return final
+
+
+def settling_time(time, vout, start, end, final, band=WAKE_BAND):
+    """Time from start until VOUT stays within band of final up to end, in s."""
+    after = np.flatnonzero((time > start) & (time <= end))
+    times = np.concatenate(([start], time[after]))
+    deviation = np.concatenate(([np.interp(start, time, vout)], vout[after])) - final
+    limit = band * final
+
+    # A VOUT that never leaves the band is settled from the start on.
+    outside = np.flatnonzero(np.abs(deviation) > limit)
+    if not outside.size:
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= times.size:
+        raise MeasurementError(f"VOUT is outside the band at {end * 1e6:g} us")
+    edge = math.copysign(limit, deviation[k])
+    return _crossing(times[k], times[k + 1], deviation[k], deviation[k + 1], edge) - start
+
+
+def wake_time(time, vin, ven, vout, target, edge="first"):
     """Time from EN rising to VOUT staying within 1% of its final value, in s."""
     time, arrays = _as_arrays("time", time, False, vin=vin, ven=ven, vout=vout)
     vout = arrays["vout"]
     if not target > 0:
         raise MeasurementError(f"target {target} V is not positive")
-    t_en = enable_time(time, arrays["vin"], arrays["ven"])
+    t_en = enable_time(time, arrays["vin"], arrays["ven"], edge)
 
-    final = vout[-1]
+    final = held_value(time, vout, time[-1])
     if abs(final - target) > TARGET_WINDOW * target:
         raise MeasurementError(f"final VOUT {final:.4g} V is more than 10% from {target:g} V")
-    band = WAKE_BAND * final
+    return settling_time(time, vout, t_en, time[-1], final)
 
-    # deviation from EN on
-    after = np.flatnonzero(time > t_en)
-    times = np.concatenate(([t_en], time[after]))
-    deviation = np.concatenate(([np.interp(t_en, time, vout)], vout[after])) - final
 
-    # A VOUT that never leaves the band after EN is settled from the EN edge on.
-    outside = np.flatnonzero(np.abs(deviation) > band)
-    if not outside.size:
-        return 0.0
+def overshoot_pct(time, vout, final, start):
+    """Largest excursion of VOUT above final after start, in percent, 0 if none."""
+    after = vout[time >= start]
+    return max(0.0, 100 * (after.max() - final) / final)
 
-    k = outside[-1]
-    edge = math.copysign(band, deviation[k])
-    settled = _crossing(times[k], times[k + 1], deviation[k], deviation[k + 1], edge)
-    return settled - t_en
+
+# ---------------------------------------------------------------------------
+# Supply ramp
+# ---------------------------------------------------------------------------
+
+def ramp_figures(time, vin, vout, target):
+    """Time from VIN reaching 1.70 V to VOUT within 1%, and the peak VOUT error."""
+    time, arrays = _as_arrays("time", time, False, vin=vin, vout=vout)
+    vin, vout = arrays["vin"], arrays["vout"]
+    reached = np.flatnonzero(vin >= RAMP_START - 1e-6)
+    if not reached.size:
+        raise MeasurementError(f"VIN never reaches {RAMP_START:g} V")
+    i = reached[0]
+    t_start = time[0] if i == 0 else _crossing(time[i - 1], time[i], vin[i - 1], vin[i], RAMP_START - 1e-6)
+
+    final = held_value(time, vout, time[-1])
+    if abs(final - target) > TARGET_WINDOW * target:
+        raise MeasurementError(f"final VOUT {final:.4g} V is more than 10% from {target:g} V")
+    settled = settling_time(time, vout, time[0], time[-1], final) + time[0]
+    return max(0.0, settled - t_start), overshoot_pct(time, vout, final, time[0])
 
 
 # ---------------------------------------------------------------------------
@@ -267,6 +322,19 @@ def edge_excursions(time, vout, iload):
     return results
 
 
+def step_settling(time, vout, iload):
+    """Worst time to within 1% of the final value after a load edge, in s."""
+    time, arrays = _as_arrays("time", time, False, vout=vout, iload=iload)
+    vout = arrays["vout"]
+    edges = load_edges(time, arrays["iload"])
+    worst = 0.0
+    for number, edge in enumerate(edges):
+        end = edges[number + 1].start if number + 1 < len(edges) else time[-1]
+        final = held_value(time, vout, end)
+        worst = max(worst, settling_time(time, vout, edge.start, end, final))
+    return worst
+
+
 def step_excursions(time, vout, iload):
     """Worst undershoot on rising and overshoot on falling load edges, in V."""
     results = edge_excursions(time, vout, iload)
@@ -284,8 +352,11 @@ def step_excursions(time, vout, iload):
 # ---------------------------------------------------------------------------
 
 def _record(argument, default_name):
+    folder = os.environ.get("SIGNOFF_DIR")
     if argument:
-        return Path(argument)
+        # a bare name is a record of the run folder
+        path = Path(argument)
+        return Path(folder) / path if folder and not path.is_absolute() and path.parent == Path(".") else path
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError(f"no file given and SIGNOFF_DIR is not set, cannot find {default_name}")
@@ -295,19 +366,40 @@ def _record(argument, default_name):
 def _loop(arguments):
     columns = read_columns(_record(arguments.file, "loop.txt"), ["frequency", "tre", "tim"])
     figures = loop_margin(columns["frequency"], columns["tre"] + 1j * columns["tim"])
-    return [("pm_deg", figures.pm_deg), ("ugf_hz", figures.ugf_hz), ("dc_gain_db", figures.dc_gain_db)]
+    return [("pm_deg", figures.pm_deg), ("ugf_hz", figures.ugf_hz), ("dc_gain_db", figures.dc_gain_db),
+            ("gm_db", figures.gm_db)]
 
 
 def _wake(arguments):
     columns = read_columns(_record(arguments.file, "wake.txt"), ["time", "vin", "ven", "vout"])
-    seconds = wake_time(columns["time"], columns["vin"], columns["ven"], columns["vout"], arguments.target)
-    return [("wake_us", seconds * 1e6)]
+    time, vout = columns["time"], columns["vout"]
+    seconds = wake_time(time, columns["vin"], columns["ven"], vout, arguments.target, arguments.edge)
+    start = enable_time(time, columns["vin"], columns["ven"], arguments.edge)
+    final = held_value(time, vout, time[-1])
+    return [("wake_us", seconds * 1e6), ("overshoot_pct", overshoot_pct(time, vout, final, start))]
+
+
+def _settle(arguments):
+    columns = read_columns(_record(arguments.file, "settle.txt"), ["time", "vout"])
+    time, vout = columns["time"], columns["vout"]
+    final = held_value(time, vout, time[-1])
+    if abs(final - arguments.target) > TARGET_WINDOW * arguments.target:
+        raise MeasurementError(f"final VOUT {final:.4g} V is more than 10% from {arguments.target:g} V")
+    return [("settle_us", settling_time(time, vout, time[0], time[-1], final) * 1e6)]
+
+
+def _ramp(arguments):
+    columns = read_columns(_record(arguments.file, "ramp.txt"), ["time", "vin", "vout"])
+    seconds, peak = ramp_figures(columns["time"], columns["vin"], columns["vout"], arguments.target)
+    return [("ramp_us", seconds * 1e6), ("peak_error_pct", peak)]
 
 
 def _step(arguments):
     columns = read_columns(_record(arguments.file, "step.txt"), ["time", "vout", "iload"])
     figures = step_excursions(columns["time"], columns["vout"], columns["iload"])
-    return [("undershoot_mv", figures.undershoot * 1e3), ("overshoot_mv", figures.overshoot * 1e3)]
+    settle = step_settling(columns["time"], columns["vout"], columns["iload"])
+    return [("undershoot_mv", figures.undershoot * 1e3), ("overshoot_mv", figures.overshoot * 1e3),
+            ("settle_us", settle * 1e6)]
 
 
 def main(argv=None):
@@ -321,8 +413,19 @@ def main(argv=None):
 
     wake = benches.add_parser("wake", help="time from EN to VOUT within 1%%")
     wake.add_argument("--target", type=float, required=True, help="nominal VOUT in V")
+    wake.add_argument("--edge", choices=["first", "last"], default="first", help="EN edge timed from")
     wake.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/wake.txt")
     wake.set_defaults(run=_wake)
+
+    settle = benches.add_parser("settle", help="time from the start of the record to VOUT within 1%%")
+    settle.add_argument("--target", type=float, required=True, help="nominal VOUT in V")
+    settle.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/settle.txt")
+    settle.set_defaults(run=_settle)
+
+    ramp = benches.add_parser("ramp", help="supply ramp with EN high")
+    ramp.add_argument("--target", type=float, required=True, help="nominal VOUT in V")
+    ramp.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/ramp.txt")
+    ramp.set_defaults(run=_ramp)
 
     step = benches.add_parser("step", help="worst undershoot and overshoot")
     step.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/step.txt")
