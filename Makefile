@@ -1,27 +1,39 @@
 # ---------------------------------------------------------------------------
 # Makefile   VILMO build, duty cycle and sign-off
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cycle budget test check signoff pending clean
+# post scripts and command benches call python3, which must be the venv's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv cycle budget test check signoff pending clean
 
 all: check
 
+# python environment
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
 # whole duty cycle at typical
-cycle:
+cycle: venv
 	signoff sim signoff/vilmo.toml cycle --corner tt
 
 # error budget table
-budget:
+budget: venv
 	$(PYTHON) -m vilmo.budget
 
 # unit tests
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff:
+signoff: venv
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
