@@ -28,9 +28,10 @@ xm5w   TAIL NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.
 
 * fine boost, from about 2% below target, always on
 * Weak-inversion pair, so its threshold at 57% of a 2 uA tail is set by gm/I and
-* holds under mismatch. The 24x tail adds up to 20 uA, so PG falls quickly
+* holds under mismatch. The 12x tail adds up to 10 uA, so PG falls quickly
 * after a load step and after the undershoot that follows a release. It is
-* off near balance, so it leaves the loop gain alone.
+* off near balance, so it leaves the loop gain alone. Twice the tail sped the
+* step bench little and added momentum to the light-load wake ramp.
 xmfa1  VIN  FB   FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfa2  FSP  VREF FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfa5  FTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,7 +39,7 @@ xmfa3  FSP  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xmfa4  FBG  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfth  FBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.54 l=2 ad=1.32 as=1.32 pd=9.66 ps=9.66
 xmfd   FBG  FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * coarse boost, tapering from 10% to 4% below target
 * Strong-inversion pair, so the boost tapers over a wide range and most of the
@@ -53,16 +54,17 @@ xmcth  CBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.55 as=2.55 pd=1
 xmcd   CBG  CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc6   TAIL CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* overshoot detector, from about 2% above target
+* overshoot detector, from about 1% above target
 * Mirror image of the fine boost, with the FB side mirrored. Its excess over the
 * threshold sink sets UBG, which joins TAIL here, so the mirror pulls PG up in
-* proportion to the overshoot after a load release.
+* proportion to the overshoot after a load release. At 2% it caught the
+* light-load wake-up too late.
 xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua5  UTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmua3  USP  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmua4  UBG  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmuth  UBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmuth  UBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.54 l=2 ad=1.32 as=1.32 pd=9.66 ps=9.66
 xmud   UBG  UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu6   TAIL UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
