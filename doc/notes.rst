@@ -103,3 +103,59 @@ need a large gate-source voltage while FB is still near 0 V, so VOUT was only at
 left more of the ramp to the fine stage and lengthened the wake-up at 1 mA from
 2.9 to 3.4 us (tt) and from 3.4 to 4.0 us (slow_cold). The pair is W = 2 um and
 L = 2 um, with its threshold at 55%.
+
+11 Load-Following Tail Squeezed by Its Bound
+--------------------------------------------
+
+A tail of 1/500 of the pass current, mirrored from the replica and bounded by a
+series device from NBIAS of 40 um by 2 um, gave 3.0 uA at 5 mA instead of
+10 uA at tt. The mirror output and the bound shared about 50 mV, so both ran
+in triode. The 0.1 to 5 mA undershoot grew from 279 to 365 mV (step bench, tt,
+schematic), because the wider mirror added to the load on DM and the tail did
+not help. A bound with enough headroom needs a bias above NBIAS or a second
+replica on the PMOS side. The amplifier now keeps its fixed tail and gets its
+large-signal drive from steering stages that are off near balance (the fine
+boost, always on, and an overshoot detector). Its bias no longer depends on the
+pass current, so the second operating point of finding 16 cannot form, and the
+start-up bench shows it.
+
+12 Release Overshoot Held by Cc
+-------------------------------
+
+With the overshoot detector feeding only TAIL, VOUT did not settle within 6 us
+of the 5 to 0.1 mA release at tt. A sink on VOUT driven by the same detector
+then held VOUT near 1.43 V for about 5 us. The mirror pushed 3.7 uA into PG, and
+Cc took all of it while VOUT fell at 0.1 V/us, so PG stayed near 1.0 V and the
+pass device supplied the sink. The detector now also drives a PMOS pull-up on
+PG that does not pass through the mirror, and the sink acts on the same
+decision.
+
+13 PG Pulled Past Its Light-Load Level
+--------------------------------------
+
+A direct pull-up of about 40 uA lifted PG 0.12 V beyond its 0.1 mA level after
+the release, and the undershoot that followed was slow to end, 4.1 us (tt) to
+4.2 us (slow_cold) after the edge. Half the pull-up gave 3.0 us at tt. Doubling
+the fine boost to 20 uA shortened the slow_cold figure only from 4.23 to 4.08 us
+and added ramp current to the light-load wake-up, so it was taken back.
+
+14 Light-Load Wake-Up Overshoot
+-------------------------------
+
+With the detector at 2% above target the 0.1 mA wake-up overshot by 4.0%
+(tt), 3.3% (slow_cold) and 4.7% (fast_hot), and 30 mismatch samples at fast_hot
+reached 5.8%. The ramp arrives at about 1.6 V/us with 1.5 mA in the pass
+device, and a weak-inversion detector needs several tens of millivolts beyond
+its threshold before UBG rises. A faster detector (twice the tail, shorter
+mirror) and a stronger sink did not change the peak. Ending the ramp earlier
+with a smaller coarse boost (two units instead of three) cut the overshoot by
+0.7% but lengthened the wake-up at 0.1 mA to 4.5 to 4.7 us. The detector now
+starts about 1% above target and the fine boost is back at 10 uA: 3.1% (tt),
+2.4% (slow_cold) and 3.7% (fast_hot), 4.9% at most over 30 samples at fast_hot.
+
+15 Inner Plate Gap at the Faster Ramp
+-------------------------------------
+
+After the amplifier changes the plate gap of the 0.1 mA wake-up at slow_cold
+reached 100.6 mV, above the 100 mV of row wake_plate, because the ramp current
+through the wake bypass rose. The bypass is now two 20 um fingers: 76 mV.
