@@ -17,8 +17,8 @@ xm3    DM   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.5
 xm4    PG   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail, 2.5 uA from the 1 uA diode of the bias block
-* Above the 2.07 to 2.29 uA that the error budget allows, because the loop bench
-* measured a crossover of 75 to 88 kHz and 62 deg of margin at 50 uA with it.
+* Above the 2.07 to 2.29 uA that the error budget allows, because with it the
+* loop bench gives about 62 deg of margin at 50 uA (row phase_margin).
 xm5    TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * window tail, 2.5 uA more while the boost timer runs
@@ -26,33 +26,36 @@ xm5    TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.5
 * 0.1 mA floor of an awake domain is high enough for it, the one at 50 uA is not.
 xm5w   TAIL NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fine boost, from about 2% below target, always on
-* Weak-inversion pair, so its threshold at 57% of a 2 uA tail is set by gm/I and
-* holds under mismatch. The 12x tail adds up to 10 uA, so PG falls quickly
-* after a load step and after the undershoot that follows a release. It is
-* off near balance, so it leaves the loop gain alone. Twice the tail sped the
-* step bench little and added momentum to the light-load wake ramp.
+* fine boost, from about 1% below target, always on
+* Weak-inversion pair, so its threshold at 57% of a 2 uA tail is set by gm/I.
+* Tail and threshold devices are 4 um long, because their difference sets the
+* boost and its spread set the spread of the wake-up time. The 12x output adds
+* up to 10 uA, so PG falls quickly after a load step. It is off near balance, so
+* it leaves the loop gain alone.
 xmfa1  VIN  FB   FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfa2  FSP  VREF FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfa5  FTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfa5  FTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmfa3  FSP  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfa4  FBG  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfth  FBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.54 l=2 ad=1.32 as=1.32 pd=9.66 ps=9.66
+xmfth  FBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=9.08 l=4 ad=2.63 as=2.63 pd=18.74 ps=18.74
 xmfd   FBG  FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* coarse boost, tapering from 10% to 4% below target
+* coarse boost, tapering from 10% to 4% below target, always on
 * Strong-inversion pair, so the boost tapers over a wide range and most of the
 * ramp current is gone before VOUT arrives. Its threshold at 55% of a 4 uA tail
-* need not be precise. The 30x tail adds up to 50 uA for the ramp.
+* need not be precise. The 20x output adds up to about 35 uA for the wake ramp
+* and for deep load steps. Fed from NBIAS rather than NBOOST, because the boost
+* mirror's spread made the wake-up at 0.1 mA take 2.8 to 5.3 us over mismatch
+* at slow_cold.
 xmca1  VIN  FB   CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca2  CSP  VREF CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmca5  CTAIL NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmca5  CTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmca3  CSP  CSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca4  CBG  CSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcth  CBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
+xmcth  CBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.1 as=5.1 pd=35.78 ps=35.78
 xmcd   CBG  CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc6   TAIL CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc6   TAIL CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * overshoot detector, from about 1% above target
 * Mirror image of the fine boost, with the FB side mirrored. Its excess over the

@@ -46,8 +46,8 @@ xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2 ad=2.9 as=2.9 
 * Ties the inner plate to VOUT while VOUT is too low for Mz to conduct, and turns
 * itself off above VIN - Vtn, so Mz takes over without a jump of the plate. Wide,
 * because the two barely overlap at 1.70 V and -20 C, where the ramp current of
-* the wake-up flows through it.
-xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the wake-up flows through it (row wake_plate).
+xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * plate hold while EN is low, minimum size because it only holds the plate at rest
 xmh    CZ   ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
