@@ -159,3 +159,17 @@ starts about 1% above target and the fine boost is back at 10 uA: 3.1% (tt),
 After the amplifier changes the plate gap of the 0.1 mA wake-up at slow_cold
 reached 100.6 mV, above the 100 mV of row wake_plate, because the ramp current
 through the wake bypass rose. The bypass is now two 20 um fingers: 76 mV.
+
+16 Wake-Up Time Spread by the Boost Mirror
+------------------------------------------
+
+Over 30 mismatch samples at slow_cold the 0.1 mA wake-up took 2.8 to 5.3 us.
+The slow samples slewed PG and ramped VOUT at about half the rate of the fast
+ones, so the coarse boost current spread by about a factor of two. That current
+is the difference between the coarse tail on NBOOST and the threshold sink on
+NBIAS, two mirrors of separate diodes. Larger mirror devices inside the coarse
+stage (a 2 um by 2 um diode) left the spread unchanged, and larger pairs and
+mirrors in the fine stage slowed it. The coarse tail now comes from NBIAS, like
+its threshold sink, and both are 4 um long. With two output units instead of
+three the ramp rate stays as before: 2.7 to 4.5 us at slow_cold, 3.8% nominal
+overshoot, and a plate gap of 75 mV once the wake bypass was doubled again.
