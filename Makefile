@@ -2,13 +2,14 @@
 # Makefile   VILMO build, duty cycle and sign-off
 # ---------------------------------------------------------------------------
 VENV    := build/venv
+GDS     := build/gds/vilmo_ea.gds build/gds/vilmo_pass.gds
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # post scripts and command benches call python3, which must be the venv's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv cycle budget test check signoff pending clean
+.PHONY: all venv layout cycle budget test check signoff pending crossings clean
 
 all: check
 
@@ -20,8 +21,14 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
+# drawn core, GDS never committed
+$(GDS) &: layout/vilmo_core.py
+	$(PYTHON_EXE) layout/vilmo_core.py build/gds
+
+layout: $(GDS)
+
 # whole duty cycle at typical
-cycle: venv
+cycle: venv layout
 	signoff sim signoff/vilmo.toml cycle --corner tt
 
 # error budget table
@@ -33,7 +40,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: venv
+signoff: venv layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

@@ -2,17 +2,24 @@ VILMO loop gain by injection at FB
 * ---------------------------------------------------------------------------
 * loop.sp   loop gain, broken between the divider and FB
 * ---------------------------------------------------------------------------
-.include ../spice/vilmo.spice
+* every block, because the core configuration supplies only the drawn ones
+.include ../spice/vilmo_ea.spice
+.include ../spice/vilmo_pass.spice
+.include ../spice/vilmo_divider.spice
+.include ../spice/vilmo_bias.spice
+.include ../spice/vilmo_enable.spice
+.include ../spice/vilmo_lockout.spice
 .include fixture.spice
 
 .param iload=5m
 
 * blocks connected as in the vilmo top level, with vinject in the FB wire
-xea       vin  0  vref  fb     pg     nbias  nboost  vilmo_ea
+xea       vin  0  vref  fb     pg     vout   nbias  nboost  vilmo_ea
 xpass     vin  0  pg    vout   nbias  enb            vilmo_pass
 xdiv      vout fb_div   0                            vilmo_divider
-xbias     vin  0  ibias en     enb    nbias  nboost  vilmo_bias
-xen       vin  0  en    enb    pg     vout           vilmo_enable
+xbias     vin  0  ibias en     enib   nbias  nboost  vilmo_bias
+xen       vin  0  eni   enb    pg     vout           vilmo_enable
+xlock     vin  0  en    vref   nbias  eni    enib    vilmo_lockout
 vinject   fb   fb_div   dc 0   ac 1
 iinject   0    fb       dc 0   ac 0
 

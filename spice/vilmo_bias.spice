@@ -1,15 +1,19 @@
 * ---------------------------------------------------------------------------
 * vilmo_bias.spice   bias mirror, boost mirror and boost timer
 * ---------------------------------------------------------------------------
-.subckt vilmo_bias VIN VSS IBIAS EN ENB NBIAS NBOOST
+.subckt vilmo_bias VIN VSS IBIAS EN ENIB NBIAS NBOOST
 
 * input switch and diode, 1 uA
 * The switch opens while EN is low, so the bench source stops conducting. The
 * diode is 4 um by 2 um, the unit of every mirror that follows. Kill devices are
 * of minimum size, because each only sinks a diode current of 1 uA.
+* The input follows the EN pin, not the internal enable, because the VIN
+* lockout runs on this bias and could otherwise never release.
 xmsw   IBIAS EN  NBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb0   NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmk0   NBIAS ENB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk0   NBIAS OFF VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1   OFF   EN  VIN  VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2   OFF   EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost mirror, 1 uA onto NBOOST
 * The PMOS pair is 1 um long, which keeps the PB node fast at wake-up.
@@ -17,15 +21,17 @@ xmb1   PB    NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xmp1   PB    PB   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2   NBOOST PB  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2   NBOOST NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmk1   NBOOST ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk1   NBOOST ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost timer
 * A narrow copy of the boost mirror, about 75 nA, charges 1.4 pF. The kill device
 * takes NBOOST down once TC passes its threshold, 9.7 to 11 us after EN at the
-* three corners. Its L of 0.5 um softens the end of the window.
+* three corners. Its L of 0.5 um softens the end of the window. The reset
+* follows the fast ENIB rather than the delayed ENB, so that a sleep of 0.1 us
+* clears TC, and the timer starts only once the lockout has released.
 xmp3   TC    PB   VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xct1   TC    VSS  sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
-xmk2   TC    ENB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk2   TC    ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk3   NBOOST TC  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads

@@ -84,10 +84,4 @@ xmu11  PG   UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 * pass device stays off while the sink takes the overshoot away.
 xmu7   VOUT UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire loads
-cwpg   PG   VSS 50f
-cwdm   DM   VSS 20f
-cwtail TAIL VSS 30f
-cwfbg  FBG  VSS 20f
-cwcbg  CBG  VSS 50f
 .ends vilmo_ea

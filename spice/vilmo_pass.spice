@@ -21,13 +21,14 @@ xcc7   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc8   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * nulling device, triode, on the VOUT side
-* W/L of Mz against its replica diode sets Rz gm_p between 1.4 and 2.8 from 50 uA
-* to 5 mA. 160 fingers, fewer than the 181 that the error budget centres on,
-* because the budget bench measured 2.80 at slow_cold and 5 mA with 160.
+* W/L of Mz against its replica diode sets Rz gm_p between 1.2 and 2.6 from 50 uA
+* to 5 mA (row rz_gm). 170 fingers, fewer than the 181 that the error budget
+* centres on. With 160 the 5 mA figure at slow_cold reached 3.05 over 30
+* mismatch samples of the extracted stage.
 * L = 0.25 um, because drain-induced barrier lowering of a 0.15 um diode made Rz
 * fall only half as fast as 1/gm_p, and a longer one turns on too late in the
 * wake ramp at ss and -20 C.
-xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmz    CZ   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=170 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * replica of one pass finger, 1/250 of the pass current
 * The NMOS mirror is 1:1 at L = 1 um, for matching at currents down to 0.2 uA.
@@ -52,10 +53,4 @@ xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=4 ad=5.8 as=5.8 
 * plate hold while EN is low, minimum size because it only holds the plate at rest
 xmh    CZ   ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwpg   PG   VSS 300f
-cwcz   CZ   VSS 100f
-cwzg   ZG   VSS 50f
-cwrd   RD   VSS 20f
-cwout  VOUT VSS 500f
 .ends vilmo_pass

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import io
 import math
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -193,7 +194,7 @@ def test_loop_gain():
 
 
 # ---------------------------------------------------------------------------
-# Device tables and sizes
+# Device tables
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner, change", [("slow_cold", 0.226), ("tt", 0.258), ("fast_hot", 0.290)])
@@ -220,109 +221,11 @@ def test_table_refuses_to_extrapolate():
         budget.pass_point("tt", 5e-3, 10)
 
 
-def test_sizes_and_table():
-    rows, checks = budget.size_blocks()
-    names = [row.quantity for row in rows]
-    for name in ("pass device W", "Cc", "tail current", "replica ratio", "Mz W", "divider unit"):
-        assert name in names
-    stream = io.StringIO()
-    budget.print_budget(stream)
-    text = stream.getvalue()
-    assert "Block sizes" in text and "Budget checks" in text
-    assert "250 fingers" in text
-
-
-def test_tail_mirror_lands_in_range():
-    current, diode, tail = budget._tail_mirror(2.07e-6, 2.29e-6)
-    assert 2.07e-6 <= current <= 2.29e-6
-    assert current == pytest.approx(budget.I_BIAS * tail / diode)
-    with pytest.raises(ValueError):
-        budget._tail_mirror(2.001e-6, 2.002e-6)
-
-
 # ---------------------------------------------------------------------------
-# ngspice output
+# Netlist sizes and table
 # ---------------------------------------------------------------------------
+REDUCED = (CASES / "budget_blocks.spice").read_text()
 
-def test_pz_dominant_skips_cancelled_pairs():
-    result = budget.parse_pz((CASES / "budget_pz_clean.txt").read_text())
-    assert not result.limited
-    assert budget.pz_dominant_hz(result) == pytest.approx(40.0, rel=1e-9)
-    reversed_order = budget.PoleZero(result.poles[::-1], result.zeros[::-1], False)
-    assert budget.pz_dominant_hz(reversed_order) == pytest.approx(40.0, rel=1e-9)
-
-
-def test_pz_limit_and_astray_do_not_serve():
-    limited = budget.parse_pz((CASES / "budget_pz_limited.txt").read_text())
-    assert limited.limited
-    assert budget.pz_dominant_hz(limited) is None
-    astray = budget.parse_pz((CASES / "budget_pz_astray.txt").read_text())
-    assert budget.pz_dominant_hz(astray) is None
-    stalled = budget.parse_pz((CASES / "budget_pz_stalled.txt").read_text())
-    assert budget.pz_dominant_hz(stalled) is None
-    pair = budget.PoleZero([complex(-10.0, 5.0), complex(-10.0, -5.0), complex(-100.0, 0.0)], [], False)
-    assert budget.pz_dominant_hz(pair) == pytest.approx(100.0 / (2 * math.pi))
-
-
-def test_pz_without_low_pole_does_not_serve():
-    result = budget.PoleZero([complex(-2 * math.pi * 5e6, 0.0)], [], False)
-    assert budget.pz_dominant_hz(result) is None
-
-
-def test_pz_without_poles_fails():
-    with pytest.raises(budget.BenchError):
-        budget.parse_pz((CASES / "budget_pz_empty.txt").read_text())
-
-
-def one_pole(frequency, pole, gain=3000.0):
-    return np.abs(gain / (1 + 1j * frequency / pole))
-
-
-def test_ac_pole_of_a_known_response():
-    frequency = np.logspace(-3, 8, 221)
-    assert budget.ac_pole_hz(frequency, one_pole(frequency, 39.6)) == pytest.approx(39.6, rel=2e-3)
-    second = np.abs(1.0 / (1 + 1j * frequency / 2e3))
-    assert budget.ac_pole_hz(frequency, one_pole(frequency, 10.0) * second) == pytest.approx(10.0, rel=5e-3)
-
-
-def test_ac_pole_refuses_bad_records():
-    frequency = np.logspace(-3, 8, 221)
-    with pytest.raises(budget.BenchError):
-        budget.ac_pole_hz(frequency, np.full(frequency.size, 3000.0))
-    with pytest.raises(budget.BenchError):
-        budget.ac_pole_hz(frequency, one_pole(frequency, 1e-3))
-    with pytest.raises(budget.BenchError):
-        budget.ac_pole_hz([], [])
-    with pytest.raises(budget.BenchError):
-        budget.ac_pole_hz(frequency[::-1], one_pole(frequency, 39.6)[::-1])
-
-
-@pytest.mark.parametrize("name", ["budget_ac_garbled.txt", "budget_ac_ragged.txt",
-                                  "budget_ac_empty.txt", "budget_ac_missing.txt"])
-def test_ac_record_faults(name):
-    with pytest.raises(budget.BenchError):
-        budget.read_ac(CASES / name)
-
-
-def test_printed_values():
-    text = "v(vout) = 1.401700e+00\n@m.x1.m1[gm] = 6.15768e-02\nNote: done\n"
-    values = budget.printed_values(text, ["v(vout)", "@m.x1.m1[gm]"])
-    assert values == {"v(vout)": 1.4017, "@m.x1.m1[gm]": 6.15768e-02}
-    with pytest.raises(budget.BenchError):
-        budget.printed_values(text, ["v(vout)", "v(fb)"])
-    with pytest.raises(budget.BenchError):
-        budget.printed_values("v(vout) = garbled\n", ["v(vout)"])
-
-
-def test_failures_found_in_logs():
-    assert budget.failures("Warning: Eta0 = -0.002 is negative.\nNote: Dynamic gmin stepping completed\n") == []
-    assert budget.failures("Error: unknown subckt: x1\n")
-    assert budget.failures("Note: Transient op started\n")
-
-
-# ---------------------------------------------------------------------------
-# Netlists
-# ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, value", [("50f", 50e-15), ("1.5k", 1.5e3), ("5meg", 5e6),
                                          ("2.9", 2.9), ("1e-9", 1e-9), ("10pF", 10e-12)])
@@ -335,83 +238,208 @@ def test_spice_number_refuses_garble():
         budget.spice_number("x50f")
 
 
-def reduced():
-    blocks, _ = budget.parse_netlist((CASES / "budget_blocks.spice").read_text())
-    return blocks, blocks["vilmo"]
-
-
-def test_roles_of_the_reduced_regulator():
-    blocks, top = reduced()
-    devices = budget.flatten(top, blocks)
-    roles = budget.find_roles(devices, pg="xdut.pg", feedback="xdut.fb")
-    assert roles.passes.path == "xdut.xpass.xmp"
-    assert roles.passes.params["m"] == "250"
-    assert roles.nulling.path == "xdut.xpass.xmz"
-    assert [device.path for device in roles.bypass] == ["xdut.xpass.xmw"]
-    assert roles.plate == "xdut.xpass.cz"
-    assert sorted(device.path for device in roles.pg_channel) == ["xdut.xea.xm2", "xdut.xea.xm4"]
-    assert [device.path for device in roles.divider] == ["xdut.xdiv.xr1", "xdut.xdiv.xr2", "xdut.xdiv.xr3"]
-    assert roles.pg_wiring == pytest.approx(50e-15)
-    assert roles.vout_wiring == pytest.approx(500e-15)
-    assert "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]" in budget.role_vectors(roles)
-
-
-def test_open_loop_feeds_only_the_amplifier():
-    blocks, top = reduced()
-    text = budget.open_loop_subcircuit(top, blocks)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt vilmo_open vin vss en vref ibias vout fbin"
-    assert "xea vin vss vref fbin pg ibias small_amp" in lines
-    assert "xdiv vout fb vss small_divider" in lines
-
-
-def test_broken_netlists_fail():
+def test_block_lines_join_continuations():
+    ports, lines = budget.block_lines(REDUCED, "vilmo_ea")
+    assert ports == ["VIN", "VSS", "VREF", "FB", "PG", "VOUT", "NBIAS", "NBOOST"]
+    sink = budget.elements(lines)["xmu7"]
+    assert sink.nodes == ("vout", "ubg", "vss", "vss") and sink.params["m"] == "12"
     with pytest.raises(budget.BenchError):
-        budget.parse_netlist(".subckt a x y\nr1 x y 1k\n")
+        budget.block_lines(REDUCED, "vilmo_bias")
+
+
+def test_sizes_of_the_reduced_blocks():
+    sizes = budget.read_sizes(REDUCED)
+    assert sizes.fingers == 250 and sizes.mz_fingers == 160 and sizes.diode_fingers == 2
+    assert sizes.cc == pytest.approx(2 * 5.030e-12)
+    assert sizes.i_tail == pytest.approx(2.5e-6)
+    assert sizes.i_mirrors == pytest.approx(4.5e-6)
+    assert sizes.i_floor == pytest.approx(25e-9)
+    assert sizes.c_wiring == pytest.approx(350e-15)
+    assert sizes.tap == pytest.approx(0.5)
+    assert sizes.r_divider == pytest.approx(4 * (budget.RES_HEADS + 122 * budget.RES_PER_UM))
+
+
+def test_sizes_of_the_project_netlist():
+    sizes = budget.read_sizes()
+    assert sizes.fingers == 250
+    assert sizes.cc == pytest.approx(8 * 5.030e-12)
+    assert sizes.tap == pytest.approx(1.0 / 1.4)
+
+
+def test_sizes_refuse_a_geometry_outside_the_tables():
+    with pytest.raises(ValueError, match="xpass.xmp"):
+        budget.read_sizes(REDUCED.replace("w=10 l=0.25 m=250", "w=10 l=0.18 m=250"))
+
+
+def test_table_of_the_project_netlist(capsys):
+    assert budget.main([]) == 0
+    text = capsys.readouterr().out
+    assert "250 fingers" in text and "MISS" not in text
+
+
+def test_table_shows_a_miss_and_fails(monkeypatch, capsys):
+    # two MIM units against eight, and a divider tap at half of VOUT
+    checks = {check.quantity: check for check in budget.budget_checks(budget.read_sizes(REDUCED))}
+    assert not checks["C1 against Cc"].met
+    assert not checks["divider tap"].met
+    assert checks["VSG at 5 mA, slow_cold"].met
+    project = budget.read_sizes
+    monkeypatch.setattr(budget, "read_sizes", lambda: project(REDUCED))
+    assert budget.main([]) == 1
+    assert "MISS" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+
+def test_pz_dominant_skips_cancelled_pairs():
+    result = budget.parse_pz((CASES / "budget_pz_clean.txt").read_text())
+    assert not result.limited
+    assert budget.pz_dominant_hz(result) == pytest.approx(40.0, rel=1e-9)
+    assert not result.zeros_limited
+    reversed_order = budget.PoleZero(result.poles[::-1], result.zeros[::-1], False)
+    assert budget.pz_dominant_hz(reversed_order) == pytest.approx(40.0, rel=1e-9)
+
+
+def test_pz_limit_and_astray_do_not_serve():
+    limited = budget.parse_pz((CASES / "budget_pz_limited.txt").read_text())
+    assert limited.limited and not limited.zeros_limited
+    assert budget.pz_dominant_hz(limited) is None
+    astray = budget.parse_pz((CASES / "budget_pz_astray.txt").read_text())
+    assert budget.pz_dominant_hz(astray) is None
+    stalled = budget.parse_pz((CASES / "budget_pz_stalled.txt").read_text())
+    assert budget.pz_dominant_hz(stalled) is None
+    pair = budget.PoleZero([complex(-10.0, 5.0), complex(-10.0, -5.0), complex(-100.0, 0.0)], [], False)
+    assert budget.pz_dominant_hz(pair) == pytest.approx(100.0 / (2 * math.pi))
+
+
+def test_pz_keeps_the_poles_of_a_stopped_zero_search():
+    # tt, 5 mA: the pole search completed and the zero search stopped
+    result = budget.parse_pz((CASES / "budget_pz_zero_limited.txt").read_text())
+    assert not result.limited and result.zeros_limited
+    assert len(result.poles) == 23 and len(result.zeros) == 14
+    assert budget.pz_dominant_hz(result) == pytest.approx(205.6326959 / (2 * math.pi), rel=1e-9)
+
+
+def test_pz_without_low_pole_does_not_serve():
+    result = budget.PoleZero([complex(-2 * math.pi * 5e6, 0.0)], [], False)
+    assert budget.pz_dominant_hz(result) is None
+
+
+def test_pz_without_poles_fails():
     with pytest.raises(budget.BenchError):
-        budget.parse_netlist("+ w=1\n")
-    with pytest.raises(budget.BenchError):
-        budget.parse_netlist(".subckt a x y\nq1 x y\n.ends a\n")
-    blocks, top = reduced()
-    devices = [device for device in budget.flatten(top, blocks) if device.model != budget.MIM_MODEL]
-    with pytest.raises(budget.BenchError):
-        budget.find_roles(devices, pg="xdut.pg", feedback="xdut.fb")
+        budget.parse_pz((CASES / "budget_pz_empty.txt").read_text())
+
+
+def test_printed_values():
+    text = "v(vout) = 1.401700e+00\n@m.x1.m1[gm] = 6.15768e-02\nac_pole_hz          =  3.912556e+01\n" \
+           "v(fb) = garbled\nNote: done\n"
+    assert budget.printed_values(text) == {"v(vout)": 1.4017, "@m.x1.m1[gm]": 6.15768e-02,
+                                           "ac_pole_hz": 39.12556}
+
+
+def test_failures_found_in_logs():
+    assert not budget.FAILURE.search("Warning: Eta0 = -0.002 is negative.\nNote: Dynamic gmin stepping completed\n")
+    assert budget.FAILURE.search("Error: unknown subckt: x1\n")
+    assert budget.FAILURE.search("error: operating point VOUT = 1.79682 V is not regulated\n")
+    assert budget.FAILURE.search("Note: Transient op started\n")
+
+
+# ---------------------------------------------------------------------------
+# Operating point, zero-value estimate and linear equivalent
+# ---------------------------------------------------------------------------
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def operating_point(changes):
+    values = {}
+    for path, model in budget.mos_devices(REDUCED):
+        for name in budget.MOS_PARAMETERS:
+            values[f"@m.{path}.m{model}[{name}]"] = 0.0
+    for (path, name), value in changes.items():
+        model = PFET if f"@m.{path}.m{PFET}[gm]" in values else NFET
+        values[f"@m.{path}.m{model}[{name}]"] = value
+    values["@c.xpass.xcc1.c1[capacitance]"] = values["@c.xpass.xcc2.c1[capacitance]"] = 5e-12
+    for name in ("xr1", "xr2", "xr3", "xr4"):
+        values[f"@r.xdiv.{name}.rhead[resistance]"] = 0.4e3
+        values[f"@r.xdiv.{name}.rbody[resistance]"] = 34.6e3
+    return values
+
+
+def test_prints_name_every_device_by_path():
+    prints = budget.operating_prints(REDUCED)
+    assert f"@m.xpass.xmp.m{PFET}[gm]" in prints
+    assert f"@m.xea.xmu7.m{NFET}[capbd]" in prints
+    assert f"@m.xdomain.m{NFET}[cgg]" in prints
+    assert "@c.xpass.xcc2.c1[capacitance]" in prints
+    assert "@r.xdiv.xr4.rbody[resistance]" in prints
+    assert len(prints) == (8 + 7 + 1) * len(budget.MOS_PARAMETERS) + 2 + 8
 
 
 def test_loop_point_from_printed_values():
-    blocks, top = reduced()
-    flat = budget.flatten(top, blocks)
-    devices = {device.path: device for device in flat}
-    roles = budget.find_roles(flat, pg="xdut.pg", feedback="xdut.fb")
-    values = {vector: 0.0 for vector in budget.role_vectors(roles)}
-    printed = {
-        ("xdut.xpass.xmp", "gm"):    60e-3,
-        ("xdut.xpass.xmp", "gds"):   2e-3,
-        ("xdut.xpass.xmp", "cgg"):   3.3e-12,
-        ("xdut.xpass.xmp", "cgd"):   -0.01e-12,
-        ("xdut.xpass.xmp", "cgdo"):  0.18e-12,
-        ("xdut.xea.xm2", "gds"):     0.2e-6,
-        ("xdut.xea.xm4", "gds"):     0.05e-6,
-        ("xdut.xpass.xmz", "gds"):   10e-3,
-        ("xdut.xpass.xmw", "gds"):   2.5e-3,
-    }
-    for (path, parameter), value in printed.items():
-        values[budget.mos_vector(devices[path], parameter)] = value
-    for device in roles.miller:
-        values[budget.mim_vector(device)] = 5e-12
-    for device in roles.divider:
-        head, body = budget.res_vectors(device)
-        values[head], values[body] = 0.4e3, 46e3
-
-    point = budget.loop_point(roles, values)
+    values = operating_point({
+        ("xpass.xmp", "gm"):    60e-3,
+        ("xpass.xmp", "gds"):   2e-3,
+        ("xpass.xmp", "cgg"):   3.3e-12,
+        ("xpass.xmp", "cgd"):   -0.01e-12,
+        ("xpass.xmp", "cgdo"):  0.18e-12,
+        ("xpass.xmp", "capbd"): 1.2e-12,
+        ("xea.xm2", "gds"):     0.2e-6,
+        ("xea.xm4", "gds"):     0.05e-6,
+        ("xpass.xmz", "gds"):   10e-3,
+        ("xpass.xmw", "gds"):   2.5e-3,
+        ("xdomain", "cgg"):     1e-9,
+    })
+    point = budget.loop_point(values, REDUCED)
     assert point.r1 == pytest.approx(4e6)
-    assert point.c1 == pytest.approx(50e-15 + 3.3e-12 - 0.01e-12)
     assert point.c_bridge == pytest.approx(0.19e-12)
-    assert point.r2 == pytest.approx(1.0 / (2e-3 + 1.0 / 139.2e3))
-    assert point.c_load == pytest.approx(500e-15)
+    assert point.c1 == pytest.approx(3.3e-12 + 0.18e-12 - 0.19e-12 + 350e-15)
+    assert point.r2 == pytest.approx(1.0 / (2e-3 + 1.0 / 140e3))
+    assert point.c_load == pytest.approx(1e-9 + 1.2e-12 + 500e-15)
     assert point.cc == pytest.approx(10e-12)
     assert point.rz == pytest.approx(80.0)
     assert point.rz_nulling == pytest.approx(100.0)
+    b1 = budget.zero_value_b1(4e6, point.c1, point.r2, point.c_load, 60e-3, 10e-12, 80.0, 0.19e-12)
+    assert budget.zvtc_pole_hz(point) == pytest.approx(1.0 / (2 * math.pi * b1))
+
+
+def test_linear_mos_forward_and_reverse():
+    device = SimpleNamespace(gm=1e-3, gmbs=2e-4, gds=1e-5, vds=0.3, cgg=3e-15, cgs=-2e-15, cgd=-0.5e-15,
+                             cgb=-0.5e-15, cgso=0.1e-15, cgdo=0.2e-15, cgbo=0.0, capbd=1e-15, capbs=2e-15)
+    lines = budget.linear_mos("xm1", ("d", "g", "s", "b"), device)
+    assert lines[0] == "gxm1m  d s g s 1.000000e-03"
+    assert "cxm1gs g s 2.000000e-15" in lines
+    assert "cxm1db d b 1.000000e-15" in lines
+    reverse = budget.linear_mos("xm1", ("d", "g", "s", "b"), SimpleNamespace(**{**vars(device), "vds": -0.3}))
+    assert reverse[0] == "gxm1m  s d g d 1.000000e-03"
+    assert "cxm1gs g d 2.000000e-15" in reverse
+    assert "cxm1db d b 1.000000e-15" in reverse
+
+
+def test_linear_deck_keeps_passives_and_grounds_bias(tmp_path):
+    env = budget.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    values = operating_point({("xpass.xmp", "gm"): 60e-3, ("xdomain", "cgg"): 1e-9})
+    deck = budget.linear_deck(env, REDUCED, values, "5m").splitlines()
+    assert deck[1].startswith("* generated by vilmo/budget.py")
+    assert "xcc1   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50" in deck
+    assert "xr2    N1   FB  VSS sky130_fd_pr__res_high_po w=1 l=122" in deck
+    assert "gxmpm  vout vin pg vin 6.000000e-02" in deck
+    assert "xea 0 0 0 fbin pg vout 0 0 vilmo_ea" in deck
+    assert "xpass 0 0 pg vout 0 0 vilmo_pass" in deck
+    assert "cdomain vout 0 1.000000e-09" in deck
+    assert not any(NFET in line or PFET in line for line in deck)
+
+
+def test_open_loop_deck_runs_the_committed_deck(tmp_path):
+    env = budget.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = budget.open_loop_deck(env, 50e-6, ["@m.xpass.xmp.mx[gm]"]).splitlines()
+    assert deck[0] == budget.OPEN_LOOP.read_text().splitlines()[0]
+    assert deck[1:3] == [f".include {env.header}", f".include {env.netlist}"]
+    assert ".param iload=5e-05" in deck
+    assert deck[deck.index("print @m.xpass.xmp.mx[gm]") - 1].startswith('echo "vout_op')
+    assert f".include {budget.ROOT / 'benches' / 'fixture.spice'}" in deck
 
 
 # ---------------------------------------------------------------------------
@@ -419,26 +447,17 @@ def test_loop_point_from_printed_values():
 # ---------------------------------------------------------------------------
 
 def test_bench_needs_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert budget.main(["bench"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
 def test_bench_refuses_an_empty_netlist(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n")
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert budget.main(["bench"]) == 1
     assert "empty" in capsys.readouterr().err
-
-
-def test_table_command(capsys):
-    assert budget.main([]) == 0
-    assert "Block sizes" in capsys.readouterr().out

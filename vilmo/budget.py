@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# budget.py   loop error budget, block sizes and pole bench
+# budget.py   loop error budget and dominant-pole bench
 # ---------------------------------------------------------------------------
 import argparse
 import math
@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 from typing import NamedTuple
 
 import numpy as np
@@ -19,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------------------
 BETA               = 1.0 / 1.4
 VOUT               = 1.40
+VREF               = 1.00
 C_LOAD             = 1.0e-9
 LOADS              = (50e-6, 0.1e-3, 1e-3, 5e-3)
 STEP_LOW           = 0.1e-3
@@ -34,160 +36,14 @@ CC_OVER_C1         = 8.0
 A1_MIN_DB          = 41.0
 LOOP_GAIN_MIN_DB   = 50.0
 PM_TARGET_DEG      = 50.0
-
 VSG_CHANGE_BUDGET  = 0.290
 DROOP_BUDGET       = 0.366
 VSG_HEADROOM       = 1.25
-
-I_BIAS             = 1.0e-6
-I_DIVIDER          = 5.0e-6
-DIVIDER_ABOVE      = 2
-DIVIDER_BELOW      = 5
 GROUND_TARGET      = 30e-6
 
-FINGER_WIDTH       = 10.0       # um, pass device and Mz
-FINGER_STEP        = 10
-FLOOR_SHARE        = 8.0        # share at the lightest load over the floor
-
-# Wire loads on PG as estimated in the pass and amplifier netlists.
-C1_WIRING          = 0.35e-12
-
-
-# ---------------------------------------------------------------------------
-# Device figures
-# ---------------------------------------------------------------------------
-# Operating points of the kit models (sky130.lib.spice sections tt, ss and
-# ff at 27, -20 and 85 C), taken from DC sweeps of single devices held at the
-# terminal voltages that they see in the regulator.
-
-class Corner(NamedTuple):
-    name: str
-    process: str
-    temp: float
-    vdd: float
-
-
-CORNERS = (
-    Corner("tt",        "tt",  27.0, 1.80),
-    Corner("slow_cold", "ss", -20.0, 1.70),
-    Corner("fast_hot",  "ff",  85.0, 1.95),
-)
-
-# Pass device finger, pfet_01v8 W = 10 um, L = 0.25 um, source and body on
-# VIN, source-drain voltage VIN - 1.40 V. Swept source-gate voltage, read at
-# the listed drain current of one finger.
-#   current      VSG       gm          gds         cgg
-PASS_FINGER = {
-    "tt": np.array([
-        (0.1e-6,   0.6623,  1.8272e-06, 6.8478e-08, 7.926e-15),
-        (0.2e-6,   0.7016,  3.4186e-06, 1.3517e-07, 8.418e-15),
-        (0.5e-6,   0.7569,  8.1158e-06, 3.2626e-07, 9.250e-15),
-        (1.0e-6,   0.7999,  1.6017e-05, 6.2137e-07, 9.984e-15),
-        (2.0e-6,   0.8433,  3.1859e-05, 1.1535e-06, 1.076e-14),
-        (5.0e-6,   0.9017,  7.6905e-05, 2.5126e-06, 1.179e-14),
-        (10.0e-6,  0.9485,  1.4204e-04, 4.4467e-06, 1.255e-14),
-        (20.0e-6,  1.0010,  2.4534e-04, 7.8956e-06, 1.329e-14),
-        (50.0e-6,  1.0885,  4.4932e-04, 1.7751e-05, 1.425e-14),
-    ]),
-    "slow_cold": np.array([
-        (0.1e-6,   0.8133,  1.9015e-06, 9.4895e-08, 8.075e-15),
-        (0.2e-6,   0.8504,  3.6998e-06, 1.8670e-07, 8.707e-15),
-        (0.5e-6,   0.9002,  9.1874e-06, 4.4689e-07, 9.698e-15),
-        (1.0e-6,   0.9378,  1.8503e-05, 8.4269e-07, 1.051e-14),
-        (2.0e-6,   0.9753,  3.7040e-05, 1.5446e-06, 1.132e-14),
-        (5.0e-6,   1.0257,  8.8411e-05, 3.3050e-06, 1.235e-14),
-        (10.0e-6,  1.0668,  1.6005e-04, 5.7869e-06, 1.309e-14),
-        (20.0e-6,  1.1141,  2.6926e-04, 1.0245e-05, 1.381e-14),
-        (50.0e-6,  1.1955,  4.7435e-04, 2.4066e-05, 1.472e-14),
-    ]),
-    "fast_hot": np.array([
-        (0.1e-6,   0.4903,  1.7861e-06, 5.0827e-08, 7.965e-15),
-        (0.2e-6,   0.5306,  3.3070e-06, 1.0044e-07, 8.344e-15),
-        (0.5e-6,   0.5888,  7.5453e-06, 2.4379e-07, 9.003e-15),
-        (1.0e-6,   0.6360,  1.4390e-05, 4.6842e-07, 9.621e-15),
-        (2.0e-6,   0.6849,  2.7950e-05, 8.8067e-07, 1.032e-14),
-        (5.0e-6,   0.7518,  6.7010e-05, 1.9553e-06, 1.130e-14),
-        (10.0e-6,  0.8053,  1.2523e-04, 3.5024e-06, 1.205e-14),
-        (20.0e-6,  0.8642,  2.2102e-04, 6.2534e-06, 1.280e-14),
-        (50.0e-6,  0.9594,  4.1957e-04, 1.3853e-05, 1.379e-14),
-    ]),
-}
-
-# Gate overlap of one pass finger to its source (cgso of the tt operating
-# point of the whole pass device at 5 mA, over its 250 fingers).
-PASS_FINGER_CGSO = 0.74e-15
-
-# Input pair, nfet_01v8 W = 20 um, L = 1 um, source at 0.45 V, 0.75 V drain to
-# source, and mirror load, pfet_01v8 W = 4 um, L = 2 um, 0.6 V source-drain,
-# both at 1.25 uA.
-#   corner         pair gm/Id   pair gds    mirror gds
-AMPLIFIER = {
-    "tt":         (24.22,      1.900e-07,  3.285e-08),
-    "slow_cold":  (27.35,      2.149e-07,  2.679e-08),
-    "fast_hot":   (20.91,      1.677e-07,  3.398e-08),
-}
-PAIR_CURRENT = 1.25e-6
-
-# Nulling device finger, pfet_01v8 W = 10 um, L = 0.25 um, at zero drain-source
-# voltage, its gate held by a diode-connected twin on VOUT that carries the
-# listed current. Source and body on VOUT.
-#   diode current   channel conductance
-MZ_FINGER = {
-    "tt": np.array([
-        (0.05e-6,  1.1638e-06),
-        (0.1e-6,   2.2693e-06),
-        (0.2e-6,   4.4024e-06),
-        (0.5e-6,   1.0430e-05),
-        (1.0e-6,   1.9698e-05),
-        (2.0e-6,   3.6374e-05),
-        (5.0e-6,   7.7956e-05),
-        (10.0e-6,  1.3285e-04),
-        (20.0e-6,  2.1800e-04),
-        (50.0e-6,  3.9877e-04),
-    ]),
-    "slow_cold": np.array([
-        (0.05e-6,  1.0660e-06),
-        (0.1e-6,   2.0786e-06),
-        (0.2e-6,   4.0384e-06),
-        (0.5e-6,   9.6317e-06),
-        (1.0e-6,   1.8370e-05),
-        (2.0e-6,   3.4417e-05),
-        (5.0e-6,   7.5591e-05),
-        (10.0e-6,  1.3130e-04),
-        (20.0e-6,  2.1898e-04),
-        (50.0e-6,  4.0661e-04),
-    ]),
-    "fast_hot": np.array([
-        (0.05e-6,  1.1882e-06),
-        (0.1e-6,   2.3173e-06),
-        (0.2e-6,   4.4938e-06),
-        (0.5e-6,   1.0610e-05),
-        (1.0e-6,   1.9918e-05),
-        (2.0e-6,   3.6436e-05),
-        (5.0e-6,   7.6895e-05),
-        (10.0e-6,  1.2958e-04),
-        (20.0e-6,  2.1076e-04),
-        (50.0e-6,  3.8293e-04),
-    ]),
-}
-MZ_LENGTH          = 0.25       # um
-REPLICA_DIODE      = 2          # fingers of the Mz gate diode
-
-# Drain of the replica finger on its nfet_01v8 diode (W = 2 um, L = 1 um), from
-# the closed-loop operating point of the regulator at tt, 50 uA and 5 mA.
-#   current     drain voltage
-SENSE_DRAIN = np.array([
-    (0.345e-6,  0.5675),
-    (23.7e-6,   0.8980),
-])
-
-# res_high_po, W = 1 um, at 1 V and 27 C, tt: 16.621 kOhm at L = 50 um and
-# 32.862 kOhm at L = 100 um.
-RES_PER_UM         = (32.862e3 - 16.621e3) / 50.0
-RES_HEADS          = 16.621e3 - 50.0 * RES_PER_UM
-
-# cap_mim_m3_1, 50 um by 50 um, tt (operating point of the pass block).
-MIM_UNIT           = 5.030e-12
+# Every NBIAS mirror copies the 1 uA bias diode of 4 um by 2 um.
+I_BIAS             = 1.0e-6
+BIAS_UNIT          = 4.0 / 2.0
 
 
 # ---------------------------------------------------------------------------
@@ -212,9 +68,7 @@ def second_pole(gm_pass, c1, c_load, cc):
 def nulling_zero(gm_pass, cc, rz):
     # Positive is the right half plane. At Rz = 1/gm_p the zero is at infinity.
     excess = 1.0 / gm_pass - rz
-    if excess == 0.0:
-        return math.inf
-    return 1.0 / (cc * excess)
+    return math.inf if excess == 0.0 else 1.0 / (cc * excess)
 
 
 def nulling_pole(rz, c1):
@@ -255,8 +109,8 @@ def droop(vsg_light, vsg_heavy, cc, c1, c_load, step, edge, gm_heavy):
     return DroopTerms(change, loss, lag, change + loss + lag)
 
 
-def ground_current(i_bias, i_tail, vout, r_divider, i_replica, i_boost=0.0):
-    return i_bias + i_tail + vout / r_divider + i_replica + i_boost
+def ground_current(i_bias, i_mirrors, vout, r_divider, i_replica, i_boost=0.0):
+    return i_bias + i_mirrors + vout / r_divider + i_replica + i_boost
 
 
 def loop_gain(a1, gm_pass, r2, beta=BETA):
@@ -270,12 +124,107 @@ def db(ratio):
 # ---------------------------------------------------------------------------
 # Device tables
 # ---------------------------------------------------------------------------
+# DC sweeps of single devices on the kit models (tt at 27 C, ss at -20 C, ff
+# at 85 C), held at the terminal voltages that they see in the regulator.
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+# Pass finger, pfet_01v8 W 10 um, L 0.25 um, source and body on VIN, VIN - 1.40 V
+# across it, read at the drain current of one finger.
+PASS_GEOMETRY = (10.0, 0.25)
+#   current      VSG       gm          gds         cgg
+PASS_FINGER = {
+    "tt": np.array([
+        (0.1e-6,   0.6623,  1.8272e-06, 6.8478e-08, 7.926e-15),
+        (0.2e-6,   0.7016,  3.4186e-06, 1.3517e-07, 8.418e-15),
+        (0.5e-6,   0.7569,  8.1158e-06, 3.2626e-07, 9.250e-15),
+        (1.0e-6,   0.7999,  1.6017e-05, 6.2137e-07, 9.984e-15),
+        (2.0e-6,   0.8433,  3.1859e-05, 1.1535e-06, 1.076e-14),
+        (5.0e-6,   0.9017,  7.6905e-05, 2.5126e-06, 1.179e-14),
+        (10.0e-6,  0.9485,  1.4204e-04, 4.4467e-06, 1.255e-14),
+        (20.0e-6,  1.0010,  2.4534e-04, 7.8956e-06, 1.329e-14),
+        (50.0e-6,  1.0885,  4.4932e-04, 1.7751e-05, 1.425e-14),
+    ]),
+    "slow_cold": np.array([
+        (0.1e-6,   0.8133,  1.9015e-06, 9.4895e-08, 8.075e-15),
+        (0.2e-6,   0.8504,  3.6998e-06, 1.8670e-07, 8.707e-15),
+        (0.5e-6,   0.9002,  9.1874e-06, 4.4689e-07, 9.698e-15),
+        (1.0e-6,   0.9378,  1.8503e-05, 8.4269e-07, 1.051e-14),
+        (2.0e-6,   0.9753,  3.7040e-05, 1.5446e-06, 1.132e-14),
+        (5.0e-6,   1.0257,  8.8411e-05, 3.3050e-06, 1.235e-14),
+        (10.0e-6,  1.0668,  1.6005e-04, 5.7869e-06, 1.309e-14),
+        (20.0e-6,  1.1141,  2.6926e-04, 1.0245e-05, 1.381e-14),
+        (50.0e-6,  1.1955,  4.7435e-04, 2.4066e-05, 1.472e-14),
+    ]),
+    "fast_hot": np.array([
+        (0.1e-6,   0.4903,  1.7861e-06, 5.0827e-08, 7.965e-15),
+        (0.2e-6,   0.5306,  3.3070e-06, 1.0044e-07, 8.344e-15),
+        (0.5e-6,   0.5888,  7.5453e-06, 2.4379e-07, 9.003e-15),
+        (1.0e-6,   0.6360,  1.4390e-05, 4.6842e-07, 9.621e-15),
+        (2.0e-6,   0.6849,  2.7950e-05, 8.8067e-07, 1.032e-14),
+        (5.0e-6,   0.7518,  6.7010e-05, 1.9553e-06, 1.130e-14),
+        (10.0e-6,  0.8053,  1.2523e-04, 3.5024e-06, 1.205e-14),
+        (20.0e-6,  0.8642,  2.2102e-04, 6.2534e-06, 1.280e-14),
+        (50.0e-6,  0.9594,  4.1957e-04, 1.3853e-05, 1.379e-14),
+    ]),
+}
+PASS_FINGER_CGSO = 0.74e-15
+
+# Input pair, nfet_01v8 W 20 um, L 1 um, at 1.25 uA, from the device sweeps.
+# Mirror load, pfet_01v8 W 20 um, L 2 um, from the open-loop operating point
+# of the budget bench at 1 mA (schematic, xea.xm4).
+PAIR_GEOMETRY      = (20.0, 1.0)
+MIRROR_GEOMETRY    = (20.0, 2.0)
+PAIR_CURRENT       = 1.25e-6
+#   corner         pair gm/Id   pair gds    mirror gds
+AMPLIFIER = {
+    "tt":         (24.22,      1.900e-07,  2.306e-08),
+    "slow_cold":  (27.35,      2.149e-07,  2.252e-08),
+    "fast_hot":   (20.91,      1.677e-07,  2.541e-08),
+}
+
+# Nulling finger, pfet_01v8 W 10 um, L 0.25 um, at zero drain-source voltage,
+# its gate held by a diode-connected twin on VOUT that carries the listed current.
+MZ_GEOMETRY = (10.0, 0.25)
+#   diode current   channel conductance
+MZ_FINGER = {
+    "tt": np.array([
+        (0.05e-6,  1.1638e-06), (0.1e-6,  2.2693e-06), (0.2e-6,  4.4024e-06),
+        (0.5e-6,   1.0430e-05), (1.0e-6,  1.9698e-05), (2.0e-6,  3.6374e-05),
+        (5.0e-6,   7.7956e-05), (10.0e-6, 1.3285e-04), (20.0e-6, 2.1800e-04),
+        (50.0e-6,  3.9877e-04),
+    ]),
+    "slow_cold": np.array([
+        (0.05e-6,  1.0660e-06), (0.1e-6,  2.0786e-06), (0.2e-6,  4.0384e-06),
+        (0.5e-6,   9.6317e-06), (1.0e-6,  1.8370e-05), (2.0e-6,  3.4417e-05),
+        (5.0e-6,   7.5591e-05), (10.0e-6, 1.3130e-04), (20.0e-6, 2.1898e-04),
+        (50.0e-6,  4.0661e-04),
+    ]),
+    "fast_hot": np.array([
+        (0.05e-6,  1.1882e-06), (0.1e-6,  2.3173e-06), (0.2e-6,  4.4938e-06),
+        (0.5e-6,   1.0610e-05), (1.0e-6,  1.9918e-05), (2.0e-6,  3.6436e-05),
+        (5.0e-6,   7.6895e-05), (10.0e-6, 1.2958e-04), (20.0e-6, 2.1076e-04),
+        (50.0e-6,  3.8293e-04),
+    ]),
+}
+
+# Replica drain on its nfet_01v8 diode, closed-loop operating point at tt.
+#   current     drain voltage
+SENSE_DRAIN = np.array([
+    (0.345e-6,  0.5675),
+    (23.7e-6,   0.8980),
+])
+
+# res_high_po W 1 um at 27 C, tt, 16.621 kOhm at L 50 um and 32.862 kOhm at
+# L 100 um. cap_mim_m3_1 of 50 um by 50 um, 5.030 pF.
+RES_PER_UM         = (32.862e3 - 16.621e3) / 50.0
+RES_HEADS          = 16.621e3 - 50.0 * RES_PER_UM
+MIM_PER_UM2        = 5.030e-12 / 2500.0
+
 
 def _local_quadratic(x, xs, ys):
     if x < xs[0] or x > xs[-1]:
         raise ValueError(f"{math.exp(x):.3g} A lies outside the device table")
-    k = int(np.searchsorted(xs, x))
-    k = min(max(k - 1, 0), len(xs) - 3)
+    k = min(max(int(np.searchsorted(xs, x)) - 1, 0), len(xs) - 3)
     if k + 3 < len(xs) and abs(x - xs[k]) > abs(x - xs[k + 3]):
         k += 1
     return float(np.polyval(np.polyfit(xs[k:k + 3], ys[k:k + 3], 2), x))
@@ -298,219 +247,29 @@ def pass_point(corner, current, fingers):
     return PassPoint(vsg, gm, gds, cgg)
 
 
-def mz_conductance(corner, diode_current, fingers, diode_fingers=REPLICA_DIODE):
+def mz_conductance(corner, diode_current, fingers, diode_fingers):
     table = MZ_FINGER[corner]
     x = math.log(diode_current / diode_fingers)
     return fingers * math.exp(_local_quadratic(x, np.log(table[:, 0]), np.log(table[:, 1])))
-
-
-# ---------------------------------------------------------------------------
-# Block sizes
-# ---------------------------------------------------------------------------
-
-class Row(NamedTuple):
-    quantity: str
-    value: str
-    reason: str
-
-
-class Check(NamedTuple):
-    quantity: str
-    value: str
-    target: str
-    met: bool
-
-
-def _pass_fingers():
-    for fingers in range(FINGER_STEP, 1001, FINGER_STEP):
-        try:
-            light = pass_point("fast_hot", STEP_LOW, fingers)
-            heavy = pass_point("fast_hot", STEP_HIGH, fingers)
-            headroom = pass_point("slow_cold", STEP_HIGH, fingers)
-        except ValueError:
-            continue
-        # Compared in whole millivolts, the resolution of the budget line.
-        change = round(1e3 * (heavy.vsg - light.vsg))
-        if change <= round(1e3 * VSG_CHANGE_BUDGET) and headroom.vsg <= VSG_HEADROOM:
-            return fingers
-    raise ValueError("no pass width meets the source-gate budget")
-
-
-def _tail_mirror(low, high):
-    # Fewest diode units whose integer mirror ratio lands inside the range,
-    # nearest its geometric middle.
-    middle = math.sqrt(low * high)
-    for diode_units in range(1, 9):
-        tail_units = round(middle / I_BIAS * diode_units)
-        i_tail = I_BIAS * tail_units / diode_units
-        if low <= i_tail <= high:
-            return i_tail, diode_units, tail_units
-    raise ValueError("no mirror ratio of up to 8 diode units lands in the tail range")
 
 
 def replica_share(corner, load, fingers):
     # The replica finger has VOUT less its diode voltage of source-drain
     # voltage above that of the pass device, so it carries more than 1/fingers
     # of the pass current.
-    point = pass_point(corner, load, fingers)
+    gds = pass_point(corner, load, fingers).gds
     share = load / fingers
     for _ in range(3):
         drain = float(np.interp(math.log(share), np.log(SENSE_DRAIN[:, 0]), SENSE_DRAIN[:, 1]))
-        share = load / fingers * (1.0 + point.gds / load * (VOUT - drain))
+        share = load / fingers * (1.0 + gds / load * (VOUT - drain))
     return share
 
 
-def _mz_figures(fingers, mz_fingers, floor):
-    figures = {}
-    for corner in PASS_FINGER:
-        for load in LOADS:
-            gm = pass_point(corner, load, fingers).gm
-            diode = replica_share(corner, load, fingers) + floor
-            figures[(corner, load)] = gm / mz_conductance(corner, diode, mz_fingers)
-    return figures
-
-
-def size_blocks():
-    rows = []
-    checks = []
-
-    # pass device
-    fingers = _pass_fingers()
-    light = pass_point("fast_hot", STEP_LOW, fingers)
-    heavy = pass_point("fast_hot", STEP_HIGH, fingers)
-    headroom = pass_point("slow_cold", STEP_HIGH, fingers)
-    rows.append(Row("pass device W", f"{fingers * FINGER_WIDTH / 1e3:.2f} mm, {fingers} fingers",
-                    f"source-gate change {1e3 * (heavy.vsg - light.vsg):.1f} mV at fast_hot, "
-                    f"budget {1e3 * VSG_CHANGE_BUDGET:.0f} mV"))
-    checks.append(Check("VSG at 5 mA, slow_cold", f"{headroom.vsg:.3f} V",
-                   f"at most {VSG_HEADROOM:.2f} V", headroom.vsg <= VSG_HEADROOM))
-
-    # PG capacitance and Miller capacitor
-    c1 = max(pass_point(corner.name, STEP_HIGH, fingers).cgg for corner in CORNERS)
-    c1 = c1 * (1.0 + 1.0 / fingers) + fingers * PASS_FINGER_CGSO + C1_WIRING
-    units = math.ceil(CC_OVER_C1 * c1 / MIM_UNIT)
-    cc = units * MIM_UNIT
-    coupling = cc / (cc + c1)
-    rows.append(Row("C1", f"{c1 * 1e12:.2f} pF",
-                    "pass and replica gates at 5 mA, worst corner, with wiring"))
-    rows.append(Row("Cc", f"{cc * 1e12:.1f} pF, {units} MIM units of 50 um",
-                    f"C1 at most Cc/{CC_OVER_C1:.0f}, coupling {coupling:.3f}"))
-
-    # tail current
-    low, high = 0.0, math.inf
-    for corner in CORNERS:
-        gm_over_id = AMPLIFIER[corner.name][0]
-        per_amp = crossover_hz(gm_over_id * 0.5, cc)
-        p2 = second_pole(pass_point(corner.name, LOADS[0], fingers).gm, c1, C_LOAD, cc)
-        low = max(low, UGF_MIN / per_amp)
-        high = min(high, UGF_MAX / per_amp, p2 / (2.0 * math.pi * P2_OVER_UGF) / per_amp)
-    if low > high:
-        raise ValueError("no tail current meets the crossover and second-pole targets")
-    i_tail, diode_units, tail_units = _tail_mirror(low, high)
-    rows.append(Row("tail current", f"{i_tail * 1e6:.2f} uA, mirror {tail_units}:{diode_units}",
-                    f"crossover window and second pole hold for {low * 1e6:.2f} to "
-                    f"{high * 1e6:.2f} uA"))
-
-    # nulling device and replica
-    floor = LOADS[0] / fingers / FLOOR_SHARE
-    unit = _mz_figures(fingers, 1, floor)
-    spread = max(unit.values()) / min(unit.values())
-    mz_fingers = round(math.sqrt(max(unit.values()) * min(unit.values()))
-                       / math.sqrt(RZ_GM_MIN * RZ_GM_MAX))
-    figures = _mz_figures(fingers, mz_fingers, floor)
-    rows.append(Row("replica ratio", f"1:{fingers}, floor {floor * 1e9:.0f} nA",
-                    f"one pass finger into a diode of {REPLICA_DIODE} Mz fingers, "
-                    f"floor {FLOOR_SHARE:.0f} times below the share at 50 uA"))
-    rows.append(Row("Mz W", f"{mz_fingers * FINGER_WIDTH:.0f} um, {mz_fingers} fingers of L {MZ_LENGTH} um",
-                    f"centres Rz gm_p in {RZ_GM_MIN:.0f} to {RZ_GM_MAX:.0f}, "
-                    f"spread {spread:.2f} over loads and corners"))
-    checks.append(Check("Rz gm_p, 50 uA to 5 mA", f"{min(figures.values()):.2f} to {max(figures.values()):.2f}",
-                   f"{RZ_GM_MIN:.0f} to {RZ_GM_MAX:.0f}",
-                   RZ_GM_MIN <= min(figures.values()) and max(figures.values()) <= RZ_GM_MAX))
-
-    # divider
-    r_unit = VOUT / I_DIVIDER / (DIVIDER_ABOVE + DIVIDER_BELOW)
-    length = round((r_unit - RES_HEADS) / RES_PER_UM)
-    r_divider = (DIVIDER_ABOVE + DIVIDER_BELOW) * (RES_HEADS + length * RES_PER_UM)
-    rows.append(Row("divider unit", f"W 1 um, L {length} um, {r_unit / 1e3:.1f} kOhm",
-                    f"{I_DIVIDER * 1e6:.0f} uA in {DIVIDER_ABOVE} units above FB "
-                    f"and {DIVIDER_BELOW} below"))
-
-    # loop checks at each corner
-    for corner in CORNERS:
-        gm_over_id, gds_pair, gds_mirror = AMPLIFIER[corner.name]
-        gm1 = gm_over_id * i_tail / 2.0
-        r1 = PAIR_CURRENT / (i_tail / 2.0) / (gds_pair + gds_mirror)
-        a1 = gm1 * r1
-        ugf = crossover_hz(gm1, cc)
-        checks.append(Check(f"UGF, {corner.name}", f"{ugf / 1e3:.1f} kHz",
-                       f"{UGF_MIN / 1e3:.0f} to {UGF_MAX / 1e3:.0f} kHz", UGF_MIN <= ugf <= UGF_MAX))
-        checks.append(Check(f"A1, {corner.name}", f"{db(a1):.1f} dB",
-                       f"at least {A1_MIN_DB:.0f} dB", db(a1) >= A1_MIN_DB))
-        for load in (LOADS[0], LOADS[-1]):
-            point = pass_point(corner.name, load, fingers)
-            rz = figures[(corner.name, load)] / point.gm
-            r2 = 1.0 / (point.gds + 1.0 / r_divider)
-            p1 = dominant_pole(zero_value_b1(r1, c1, r2, C_LOAD, point.gm, cc, rz)) / (2 * math.pi)
-            p2 = second_pole(point.gm, c1, C_LOAD, cc) / (2 * math.pi)
-            zero = nulling_zero(point.gm, cc, rz) / (2 * math.pi)
-            p3 = nulling_pole(rz, c1) / (2 * math.pi)
-            margin = phase_margin_deg(ugf, p2, zero, p3, p1)
-            label = f"{load * 1e3:g} mA, {corner.name}"
-            checks.append(Check(f"p2 over UGF, {label}", f"{p2 / ugf:.2f}",
-                           f"at least {P2_OVER_UGF}", p2 / ugf >= P2_OVER_UGF))
-            checks.append(Check(f"phase margin, {label}", f"{margin:.1f} deg",
-                           f"at least {PM_TARGET_DEG:.0f} deg", margin >= PM_TARGET_DEG))
-            if load == LOADS[-1]:
-                gain = db(loop_gain(a1, point.gm, r2))
-                checks.append(Check(f"DC loop gain, {label}", f"{gain:.1f} dB",
-                               f"at least {LOOP_GAIN_MIN_DB:.0f} dB", gain >= LOOP_GAIN_MIN_DB))
-
-    # slew, droop and ground current
-    slew = slew_rate(i_tail, cc)
-    rows.append(Row("slew, unboosted", f"{slew / 1e6:.3f} V/us", "tail current over Cc"))
-    terms = droop(light.vsg, heavy.vsg, cc, c1, C_LOAD, STEP_HIGH - STEP_LOW, EDGE_TIME, heavy.gm)
-    checks.append(Check("droop, fast_hot", f"{1e3 * terms.total:.0f} mV "
-                   f"({1e3 * terms.source_gate:.0f} + {1e3 * terms.coupling_loss:.0f} "
-                   f"+ {1e3 * terms.ramp_lag:.0f})",
-                   f"at most {1e3 * DROOP_BUDGET:.0f} mV", terms.total <= DROOP_BUDGET))
-    replica = 2.0 * replica_share("tt", STEP_LOW, fingers) + floor
-    ground = ground_current(I_BIAS, i_tail, VOUT, r_divider, replica)
-    checks.append(Check("ground current at 0.1 mA, tt", f"{ground * 1e6:.1f} uA",
-                   f"at most {GROUND_TARGET * 1e6:.0f} uA", ground <= GROUND_TARGET))
-    return rows, checks
-
-
-def _table(title, header, lines, stream):
-    widths = [max(len(str(line[k])) for line in [header] + lines) for k in range(len(header))]
-    print(title, file=stream)
-    for line in [header] + lines:
-        cells = [f"{str(cell):<{width}}" for cell, width in zip(line, widths)]
-        print("  " + "  ".join(cells).rstrip(), file=stream)
-
-
-def print_budget(stream=None):
-    stream = stream or sys.stdout
-    rows, checks = size_blocks()
-    _table("Block sizes", ("quantity", "value", "reason"), [tuple(row) for row in rows], stream)
-    print("", file=stream)
-    _table("Budget checks", ("quantity", "value", "target", "result"),
-           [(check.quantity, check.value, check.target, "met" if check.met else "MISS")
-            for check in checks], stream)
-    return all(check.met for check in checks)
-
-
 # ---------------------------------------------------------------------------
-# Netlists
+# Netlist sizes
 # ---------------------------------------------------------------------------
-MOS_MODELS     = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-MIM_MODEL      = "sky130_fd_pr__cap_mim_m3_1"
-RES_MODEL      = "sky130_fd_pr__res_high_po"
-TOP_PORTS      = {"vin": "vin", "vss": "0", "en": "en", "vref": "vref",
-                  "ibias": "ibias", "vout": "vout"}
-AC_GROUND      = {"0", "vin"}
-SUFFIXES       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-                  "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class BenchError(Exception):
@@ -518,16 +277,9 @@ class BenchError(Exception):
 
 
 class Element(NamedTuple):
-    name: str
     nodes: tuple
     model: str
     params: dict
-
-
-class Subcircuit(NamedTuple):
-    name: str
-    ports: tuple
-    elements: list
 
 
 def spice_number(text):
@@ -538,231 +290,247 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation without a line: {raw!r}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+def block_lines(text, name):
+    # Element lines of one subcircuit, continuations joined.
+    text = re.sub(r"\n\s*\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
+    if not found:
+        raise BenchError(f"no subcircuit {name}")
+    lines = [line.strip() for line in found.group(2).splitlines()]
+    return found.group(1).split(), [line for line in lines if line and line[0] not in "*."]
 
 
-def parse_element(line):
-    tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
-    params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
-    positional = [token for token in tokens[1:] if "=" not in token]
-    name = tokens[0]
-    if name[0] == "x" and len(positional) >= 2:
-        return Element(name, tuple(positional[:-1]), positional[-1], params)
-    if name[0] in "crvi" and len(positional) >= 3:
-        return Element(name, tuple(positional[:2]), " ".join(positional[2:]), params)
-    if name[0] == "b" and len(positional) >= 2:
-        return Element(name, tuple(positional[:2]), "", params)
-    raise BenchError(f"unread element line: {line!r}")
+def elements(lines):
+    found = {}
+    for line in lines:
+        words = line.lower().split()
+        plain = [word for word in words if "=" not in word]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        found[plain[0]] = Element(tuple(plain[1:-1]), plain[-1], params)
+    return found
 
 
-def parse_netlist(text):
-    subcircuits = {}
-    top = []
-    current = None
-    for line in _logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            tokens = line.lower().split()
-            if len(tokens) < 2:
-                raise BenchError(f"unnamed subcircuit: {line!r}")
-            ports = tuple(token for token in tokens[2:] if "=" not in token)
-            current = Subcircuit(tokens[1], ports, [])
-        elif word == ".ends":
-            if current is None:
-                raise BenchError(".ends without .subckt")
-            subcircuits[current.name] = current
-            current = None
-        elif word.startswith("."):
-            continue
-        else:
-            (current.elements if current else top).append(parse_element(line))
-    if current is not None:
-        raise BenchError(f"subcircuit {current.name} has no .ends")
-    return subcircuits, top
+def size(element, key, default="1"):
+    return spice_number(element.params.get(key, default))
 
 
-def read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{what} {path} is missing")
-    text = path.read_text()
-    if not text.strip():
-        raise BenchError(f"{what} {path} is empty")
-    return text
+def geometry(element):
+    return size(element, "w"), size(element, "l")
 
 
-# ---------------------------------------------------------------------------
-# Flattened regulator
-# ---------------------------------------------------------------------------
+def read_sizes(text=None):
+    names = ("vilmo_ea", "vilmo_pass", "vilmo_divider")
+    text = text or "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in names)
+    amplifier, passes, divider = (elements(block_lines(text, name)[1]) for name in names)
+    mirror = lambda element: I_BIAS * size(element, "m") * size(element, "w") / size(element, "l") / BIAS_UNIT
 
-class Device(NamedTuple):
-    path: str
-    nodes: tuple
-    model: str
-    params: dict
+    # device tables hold one geometry each
+    for path, element, wanted in (("xpass.xmp", passes["xmp"], PASS_GEOMETRY),
+                                  ("xpass.xmz", passes["xmz"], MZ_GEOMETRY),
+                                  ("xpass.xmr2", passes["xmr2"], MZ_GEOMETRY),
+                                  ("xea.xm1", amplifier["xm1"], PAIR_GEOMETRY),
+                                  ("xea.xm2", amplifier["xm2"], PAIR_GEOMETRY),
+                                  ("xea.xm3", amplifier["xm3"], MIRROR_GEOMETRY),
+                                  ("xea.xm4", amplifier["xm4"], MIRROR_GEOMETRY)):
+        if geometry(element) != wanted:
+            raise ValueError(f"{path} is W {geometry(element)[0]:g} um, L {geometry(element)[1]:g} um, "
+                             f"the device table is for W {wanted[0]:g} um, L {wanted[1]:g} um")
 
+    cc = sum(MIM_PER_UM2 * size(element, "w") * size(element, "l")
+             for name, element in passes.items() if re.fullmatch(r"xcc\d+", name))
+    wiring = spice_number(passes["cwpg"].model) + spice_number(amplifier["cwpg"].model)
 
-def flatten(top, blocks, prefix="xdut"):
-    ports = {port: TOP_PORTS[port] for port in top.ports if port in TOP_PORTS}
-    if len(ports) != len(top.ports):
-        raise BenchError(f"{top.name} has ports {top.ports}, expected {tuple(TOP_PORTS)}")
-    net = lambda node: "0" if node == "0" else ports.get(node, f"{prefix}.{node}")
-    devices = []
-    for instance in top.elements:
-        block = blocks.get(instance.model)
-        if instance.name[0] != "x" or block is None:
-            raise BenchError(f"{top.name} holds {instance.name}, which is not one of the blocks")
-        if len(block.ports) != len(instance.nodes):
-            raise BenchError(f"{instance.name} has {len(instance.nodes)} nodes, "
-                             f"{block.name} has {len(block.ports)} ports")
-        inner = dict(zip(block.ports, (net(node) for node in instance.nodes)))
-        for element in block.elements:
-            nodes = tuple("0" if node == "0" else inner.get(node, f"{prefix}.{instance.name}.{node}")
-                          for node in element.nodes)
-            devices.append(Device(f"{prefix}.{instance.name}.{element.name}", nodes,
-                                  element.model, element.params))
-    return devices
+    # NBIAS mirrors on VIN, the tail among them
+    tails = [element for element in amplifier.values()
+             if element.model.endswith("nfet_01v8") and element.nodes[1] == "nbias"]
 
-
-def open_loop_subcircuit(top, blocks, feedback="fb", name="vilmo_open"):
-    # Every block whose transistor gates sit on FB is fed from FBIN instead,
-    # so the divider keeps loading VOUT with its own FB node left free.
-    lines = [f".subckt {name} {' '.join(top.ports)} fbin"]
-    amplifiers = 0
-    for instance in top.elements:
-        block = blocks[instance.model]
-        local = [port for port, node in zip(block.ports, instance.nodes) if node == feedback]
-        gated = any(element.model in MOS_MODELS and element.nodes[1] in local
-                    for element in block.elements)
-        nodes = [("fbin" if node == feedback and gated else node) for node in instance.nodes]
-        amplifiers += gated
-        lines.append(f"{instance.name} {' '.join(nodes)} {instance.model}")
-    if amplifiers == 0:
-        raise BenchError(f"no block of {top.name} has a transistor gate on {feedback.upper()}")
-    lines.append(f".ends {name}")
-    return "\n".join(lines)
-
-
-def mos_vector(device, parameter):
-    return f"@m.{device.path}.m{device.model}[{parameter}]"
-
-
-def mim_vector(device):
-    return f"@c.{device.path}.c1[capacitance]"
-
-
-def res_vectors(device):
-    return [f"@r.{device.path}.{part}[resistance]" for part in ("rhead", "rbody")]
-
-
-MOS_PARAMETERS = ("gm", "gds", "cgg", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "capbs")
-
-
-class Roles(NamedTuple):
-    pg: str
-    plate: str
-    passes: Device
-    nulling: Device
-    bypass: list
-    pg_channel: list
-    pg_gate: list
-    vout_gate: list
-    vout_channel: list
-    miller: list
-    divider: list
-    pg_wiring: float
-    vout_wiring: float
-
-
-def _area(device):
-    return spice_number(device.params.get("w", "1")) * spice_number(device.params.get("m", "1"))
-
-
-def _divider_chain(devices, vout, feedback):
-    # The divider is the resistor path from VOUT through FB to VSS.
-    resistors = [device for device in devices if device.model == RES_MODEL]
-    paths = []
-
-    def walk(node, path):
-        if node == "0":
-            paths.append(path)
-            return
-        for device in resistors:
-            if node in device.nodes[:2] and device not in path:
-                walk(device.nodes[1] if device.nodes[0] == node else device.nodes[0], path + [device])
-
-    walk(vout, [])
-    chains = [path for path in paths if any(feedback in device.nodes[:2] for device in path)]
-    if len(chains) != 1:
-        raise BenchError(f"{len(chains)} resistor paths run from VOUT through FB to VSS, expected one")
-    return chains[0]
-
-
-def find_roles(devices, pg, feedback, vout="vout"):
-    mos = [device for device in devices if device.model in MOS_MODELS]
-    drain_source = lambda device: {device.nodes[0], device.nodes[2]}
-
-    passes = [device for device in mos if device.nodes[1] == pg and vout in drain_source(device)]
-    if not passes:
-        raise BenchError("no pass device has its gate on PG and its drain on VOUT")
-    passes = max(passes, key=_area)
-    if passes.nodes[0] != vout:
-        raise BenchError(f"the pass device {passes.path} has its source on VOUT")
-
-    miller = [device for device in devices if device.model == MIM_MODEL and pg in device.nodes]
-    plates = {node for device in miller for node in device.nodes if node != pg}
-    if len(plates) != 1:
-        raise BenchError(f"the Miller capacitors on PG reach {sorted(plates) or 'no net'}")
-    plate = plates.pop()
-
-    between = [device for device in mos if drain_source(device) == {plate, vout}]
-    if not between:
-        raise BenchError("no nulling device lies between the Miller capacitor and VOUT")
-    nulling = max(between, key=_area)
-
-    pg_channel = [device for device in mos if pg in drain_source(device)]
-    pg_gate = [device for device in mos if device.nodes[1] == pg]
-    vout_gate = [device for device in mos if device.nodes[1] == vout]
-    vout_channel = [device for device in mos if device is not passes
-                    and vout in drain_source(device) and drain_source(device) - {vout} <= AC_GROUND]
-
-    wiring = {pg: 0.0, vout: 0.0}
-    for device in devices:
-        if device.path.split(".")[-1].startswith("c"):
-            for node, other in (device.nodes, device.nodes[::-1]):
-                if node in wiring and other in AC_GROUND:
-                    wiring[node] += spice_number(device.model)
-    return Roles(pg, plate, passes, nulling, [device for device in between if device is not nulling],
-                 pg_channel, pg_gate, vout_gate, vout_channel, miller,
-                 _divider_chain(devices, vout, feedback), wiring[pg], wiring[vout])
-
-
-def role_vectors(roles):
-    vectors = []
-    for device in {device.path: device for device in
-                   [roles.passes, roles.nulling] + roles.bypass + roles.pg_channel
-                   + roles.pg_gate + roles.vout_gate + roles.vout_channel}.values():
-        vectors += [mos_vector(device, parameter) for parameter in MOS_PARAMETERS]
-    vectors += [mim_vector(device) for device in roles.miller]
-    for device in roles.divider:
-        vectors += res_vectors(device)
-    return vectors
+    units = [element for name, element in divider.items() if re.fullmatch(r"xr\d+", name)]
+    above = next(k for k, element in enumerate(units) if element.nodes[0] == "fb")
+    r_divider = sum(RES_HEADS + RES_PER_UM * size(element, "l") for element in units)
+    return SimpleNamespace(
+        fingers=int(size(passes["xmp"], "m")), cc=cc, mz_fingers=int(size(passes["xmz"], "m")),
+        diode_fingers=int(size(passes["xmr2"], "m")), i_tail=mirror(amplifier["xm5"]),
+        i_floor=mirror(passes["xmnf"]), i_mirrors=sum(map(mirror, tails)), c_wiring=wiring,
+        r_divider=r_divider, tap=(len(units) - above) / len(units))
 
 
 # ---------------------------------------------------------------------------
-# Zero-value time constants from an operating point
+# Budget table
+# ---------------------------------------------------------------------------
+
+class Check(NamedTuple):
+    quantity: str
+    value: str
+    target: str
+    met: bool
+
+
+def budget_checks(sizes):
+    fingers, cc = sizes.fingers, sizes.cc
+    checks = []
+    add = lambda quantity, value, target, met: checks.append(Check(quantity, value, target, met))
+
+    # pass device
+    light = pass_point("fast_hot", STEP_LOW, fingers)
+    heavy = pass_point("fast_hot", STEP_HIGH, fingers)
+    change = heavy.vsg - light.vsg
+    add("VSG change 0.1 to 5 mA, fast_hot", f"{1e3 * change:.0f} mV",
+        f"at most {1e3 * VSG_CHANGE_BUDGET:.0f} mV", round(1e3 * change) <= round(1e3 * VSG_CHANGE_BUDGET))
+    headroom = pass_point("slow_cold", STEP_HIGH, fingers).vsg
+    add("VSG at 5 mA, slow_cold", f"{headroom:.3f} V", f"at most {VSG_HEADROOM:.2f} V", headroom <= VSG_HEADROOM)
+
+    # PG capacitance against the Miller capacitor
+    c1 = max(pass_point(corner, STEP_HIGH, fingers).cgg for corner in CORNERS)
+    c1 = c1 * (1.0 + 1.0 / fingers) + fingers * PASS_FINGER_CGSO + sizes.c_wiring
+    add("C1 against Cc", f"{c1 * 1e12:.2f} pF, Cc {cc * 1e12:.1f} pF",
+        f"C1 at most Cc/{CC_OVER_C1:.0f}", c1 <= cc / CC_OVER_C1)
+
+    # nulling resistance
+    figures = []
+    for corner in CORNERS:
+        for load in LOADS:
+            diode = replica_share(corner, load, fingers) + sizes.i_floor
+            rz = 1.0 / mz_conductance(corner, diode, sizes.mz_fingers, sizes.diode_fingers)
+            figures.append((corner, load, rz, pass_point(corner, load, fingers).gm))
+    products = [rz * gm for *_, rz, gm in figures]
+    add("Rz gm_p, 50 uA to 5 mA", f"{min(products):.2f} to {max(products):.2f}",
+        f"{RZ_GM_MIN:.0f} to {RZ_GM_MAX:.0f}", RZ_GM_MIN <= min(products) and max(products) <= RZ_GM_MAX)
+
+    # loop at each corner, lightest and heaviest load
+    for corner in CORNERS:
+        gm_over_id, gds_pair, gds_mirror = AMPLIFIER[corner]
+        gm1 = gm_over_id * sizes.i_tail / 2.0
+        r1 = PAIR_CURRENT / (sizes.i_tail / 2.0) / (gds_pair + gds_mirror)
+        a1 = gm1 * r1
+        ugf = crossover_hz(gm1, cc)
+        add(f"UGF, {corner}", f"{ugf / 1e3:.1f} kHz", f"{UGF_MIN / 1e3:.0f} to {UGF_MAX / 1e3:.0f} kHz",
+            UGF_MIN <= ugf <= UGF_MAX)
+        add(f"A1, {corner}", f"{db(a1):.1f} dB", f"at least {A1_MIN_DB:.0f} dB", db(a1) >= A1_MIN_DB)
+        for where, load, rz, gm in figures:
+            if where != corner or load not in (LOADS[0], LOADS[-1]):
+                continue
+            r2 = 1.0 / (pass_point(corner, load, fingers).gds + 1.0 / sizes.r_divider)
+            p1 = dominant_pole(zero_value_b1(r1, c1, r2, C_LOAD, gm, cc, rz)) / (2 * math.pi)
+            p2 = second_pole(gm, c1, C_LOAD, cc) / (2 * math.pi)
+            zero = nulling_zero(gm, cc, rz) / (2 * math.pi)
+            p3 = nulling_pole(rz, c1) / (2 * math.pi)
+            margin = phase_margin_deg(ugf, p2, zero, p3, p1)
+            label = f"{load * 1e3:g} mA, {corner}"
+            add(f"p2 over UGF, {label}", f"{p2 / ugf:.2f}", f"at least {P2_OVER_UGF}", p2 / ugf >= P2_OVER_UGF)
+            add(f"phase margin, {label}", f"{margin:.1f} deg", f"at least {PM_TARGET_DEG:.0f} deg",
+                margin >= PM_TARGET_DEG)
+            if load == LOADS[-1]:
+                gain = db(loop_gain(a1, gm, r2))
+                add(f"DC loop gain, {label}", f"{gain:.1f} dB", f"at least {LOOP_GAIN_MIN_DB:.0f} dB",
+                    gain >= LOOP_GAIN_MIN_DB)
+
+    # divider, droop and ground current
+    add("divider tap", f"{sizes.tap:.4f} of VOUT", f"{VREF / VOUT:.4f}", abs(sizes.tap - VREF / VOUT) < 1e-4)
+    terms = droop(light.vsg, heavy.vsg, cc, c1, C_LOAD, STEP_HIGH - STEP_LOW, EDGE_TIME, heavy.gm)
+    add("droop, fast_hot", f"{1e3 * terms.total:.0f} mV ({1e3 * terms.source_gate:.0f} + "
+        f"{1e3 * terms.coupling_loss:.0f} + {1e3 * terms.ramp_lag:.0f})",
+        f"at most {1e3 * DROOP_BUDGET:.0f} mV", terms.total <= DROOP_BUDGET)
+    replica = 2.0 * replica_share("tt", STEP_LOW, fingers) + sizes.i_floor
+    ground = ground_current(I_BIAS, sizes.i_mirrors, VOUT, sizes.r_divider, replica)
+    add("ground current at 0.1 mA, tt", f"{ground * 1e6:.1f} uA", f"at most {GROUND_TARGET * 1e6:.0f} uA",
+        ground <= GROUND_TARGET)
+    return checks
+
+
+def print_rows(header, rows, stream):
+    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
+    for row in [header] + rows:
+        print("  " + "  ".join(f"{str(cell):<{width}}" for cell, width in zip(row, widths)).rstrip(),
+              file=stream)
+
+
+def print_budget(stream=None, sizes=None):
+    stream = stream or sys.stdout
+    sizes = sizes or read_sizes()
+    print(f"Sizes in spice/: pass device {sizes.fingers} fingers, Cc {sizes.cc * 1e12:.2f} pF, "
+          f"Mz {sizes.mz_fingers} fingers on a diode of {sizes.diode_fingers}, tail {sizes.i_tail * 1e6:.2f} uA, "
+          f"divider {sizes.r_divider / 1e3:.1f} kOhm\n", file=stream)
+    checks = budget_checks(sizes)
+    print("Budget checks", file=stream)
+    print_rows(("quantity", "value", "target", "result"),
+               [(*check[:3], "met" if check.met else "MISS") for check in checks], stream)
+    return all(check.met for check in checks)
+
+
+# ---------------------------------------------------------------------------
+# Open loop at its operating point
+# ---------------------------------------------------------------------------
+OPEN_LOOP      = ROOT / "benches" / "openloop.sp"
+LOAD_NAMES     = {50e-6: "50u", 0.1e-3: "100u", 1e-3: "1m", 5e-3: "5m"}
+LINEAR_BLOCKS  = {"xea": "vilmo_ea", "xpass": "vilmo_pass", "xdiv": "vilmo_divider"}
+SIGNAL_NETS    = ("fbin", "fb", "pg", "vout")
+MOS_PARAMETERS = ("gm", "gmbs", "gds", "vds", "cgg", "cgs", "cgd", "cgb",
+                  "cgso", "cgdo", "cgbo", "capbd", "capbs")
+FAILURE        = re.compile(r"^\s*error|fatal|transient op|timestep too small|singular matrix|"
+                            r"no convergence|aborted", re.IGNORECASE | re.MULTILINE)
+NUMBER         = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed_values(text):
+    return {match.group(1).lower(): float(match.group(2))
+            for match in re.finditer(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", text)}
+
+
+def run_ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    # Line buffering keeps the warnings in their place among the printed values.
+    done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
+    (folder / f"{name}.log").write_text(log)
+    problem = FAILURE.search(log)
+    if done.returncode != 0 or problem:
+        raise BenchError(f"{name}.sp failed ({problem.group(0).strip() if problem else done.returncode}), "
+                         f"see {name}.log")
+    return log
+
+
+def mos_devices(cells):
+    found = [(f"{instance}.{name}", element.model) for instance, block_name in LINEAR_BLOCKS.items()
+             for name, element in elements(block_lines(cells, block_name)[1]).items()
+             if element.model.endswith("fet_01v8")]
+    return found + [("xdomain", "sky130_fd_pr__nfet_01v8")]
+
+
+def operating_prints(cells):
+    prints = [f"@m.{path}.m{model}[{parameter}]" for path, model in mos_devices(cells)
+              for parameter in MOS_PARAMETERS]
+    passes = elements(block_lines(cells, "vilmo_pass")[1])
+    divider = elements(block_lines(cells, "vilmo_divider")[1])
+    prints += [f"@c.xpass.{name}.c1[capacitance]" for name in passes if re.fullmatch(r"xcc\d+", name)]
+    return prints + [f"@r.xdiv.{name}.{part}[resistance]" for name in divider if re.fullmatch(r"xr\d+", name)
+                     for part in ("rhead", "rbody")]
+
+
+def open_loop_deck(env, load, prints):
+    # The committed deck, with the corner's models and cells ahead of it and
+    # the operating-point prints after its regulation check.
+    title, *body = OPEN_LOOP.read_text().splitlines()
+    body = [re.sub(r"(?i)^\.include\s+(\S+)", lambda m: f".include {(OPEN_LOOP.parent / m[1]).resolve()}", line)
+            for line in body]
+    body = [f".param iload={load:.6g}" if line.startswith(".param iload") else line for line in body]
+    anchor = next(k for k, line in enumerate(body) if line.startswith('echo "vout_op')) + 1
+    body[anchor:anchor] = [f"print {vector}" for vector in prints]
+    return "\n".join([title, f".include {env.header}", f".include {env.netlist}", *body, ""])
+
+
+def mos(values, path):
+    model = "pfet" if f"@m.{path}.msky130_fd_pr__pfet_01v8[gm]" in values else "nfet"
+    return SimpleNamespace(**{name: values[f"@m.{path}.msky130_fd_pr__{model}_01v8[{name}]"]
+                              for name in MOS_PARAMETERS})
+
+
+def gate_load(device):
+    return device.cgg + device.cgso + device.cgdo + device.cgbo
+
+
+# ---------------------------------------------------------------------------
+# Zero-value time constants
 # ---------------------------------------------------------------------------
 
 class LoopPoint(NamedTuple):
@@ -777,44 +545,28 @@ class LoopPoint(NamedTuple):
     c_bridge: float
 
 
-def loop_point(roles, values, vout="vout"):
-    get = lambda device, parameter: values[mos_vector(device, parameter)]
-    junction = lambda device, node: (
-        (get(device, "capbd") + get(device, "cgdo") + max(get(device, "cdd"), 0.0))
-        if device.nodes[0] == node else (get(device, "capbs") + get(device, "cgso")))
+def loop_point(values, cells):
+    get = lambda path: mos(values, path)
+    passes, nulling, sink = get("xpass.xmp"), get("xpass.xmz"), get("xea.xmu7")
+    pg_drains = [get(path) for path in ("xea.xm2", "xea.xm4", "xea.xmu11")]
+    wiring = lambda block_name, name: spice_number(elements(block_lines(cells, block_name)[1])[name].model)
 
-    r1 = 1.0 / sum(get(device, "gds") for device in roles.pg_channel)
+    # PG: amplifier output, pass and replica gates less the bridge to VOUT
+    r1 = 1.0 / sum(device.gds for device in pg_drains)
+    c_bridge = -passes.cgd + passes.cgdo
+    c1 = (gate_load(passes) - c_bridge + gate_load(get("xpass.xmr1"))
+          + sum(device.capbd + device.cgdo for device in pg_drains)
+          + wiring("vilmo_ea", "cwpg") + wiring("vilmo_pass", "cwpg"))
 
-    c1 = roles.pg_wiring
-    c_bridge = 0.0
-    for device in roles.pg_gate:
-        overlap = get(device, "cgso") + get(device, "cgdo") + get(device, "cgbo")
-        if device is roles.passes:
-            bridge = abs(get(device, "cgd")) + get(device, "cgdo")
-            c1 += get(device, "cgg") + overlap - bridge
-            c_bridge += bridge
-        else:
-            c1 += get(device, "cgg") + overlap
-    for device in roles.pg_channel:
-        if device.nodes[3] != roles.pg:
-            c1 += junction(device, roles.pg)
+    # VOUT: pass drain, divider and overshoot sink against the domain
+    divider = sum(value for vector, value in values.items() if vector.startswith("@r.xdiv."))
+    r2 = 1.0 / (passes.gds + 1.0 / divider + sink.gds)
+    c_load = gate_load(get("xdomain")) + passes.capbd + sink.capbd + wiring("vilmo_pass", "cwout")
 
-    c_load = roles.vout_wiring
-    for device in roles.vout_gate:
-        c_load += get(device, "cgg") + get(device, "cgso") + get(device, "cgdo") + get(device, "cgbo")
-    for device in roles.vout_channel:
-        if device.nodes[3] != vout:
-            c_load += junction(device, vout)
-    c_load += get(roles.passes, "capbd") + max(get(roles.passes, "cdd"), 0.0)
-
-    divider = sum(values[vector] for device in roles.divider for vector in res_vectors(device))
-    r2 = 1.0 / (get(roles.passes, "gds") + 1.0 / divider
-                + sum(get(device, "gds") for device in roles.vout_channel))
-
-    g_nulling = get(roles.nulling, "gds")
-    rz = 1.0 / (g_nulling + sum(get(device, "gds") for device in roles.bypass))
-    cc = sum(values[mim_vector(device)] for device in roles.miller)
-    return LoopPoint(get(roles.passes, "gm"), r1, c1, r2, c_load, cc, rz, 1.0 / g_nulling, c_bridge)
+    # Miller branch: Mz with the wake bypass and the plate hold beside it
+    cc = sum(value for vector, value in values.items() if vector.startswith("@c.xpass.xcc"))
+    rz = 1.0 / (nulling.gds + get("xpass.xmw").gds + get("xpass.xmh").gds)
+    return LoopPoint(passes.gm, r1, c1, r2, c_load, cc, rz, 1.0 / nulling.gds, c_bridge)
 
 
 def zvtc_pole_hz(point):
@@ -824,46 +576,88 @@ def zvtc_pole_hz(point):
 
 
 # ---------------------------------------------------------------------------
-# ngspice output
+# Linear equivalent and pole-zero
 # ---------------------------------------------------------------------------
-FAILURE = re.compile(r"error|fatal|transient op|stepping failed|timestep too small|"
-                     r"singular matrix|no convergence|aborted", re.IGNORECASE)
-PZ_LIMIT = re.compile(r"iteration limit", re.IGNORECASE)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+def linear_mos(tag, nodes, device):
+    # A device in reverse mode (vds below zero in its own polarity) reports gm
+    # and its intrinsic capacitances with drain and source exchanged.
+    drain, gate, source, body = nodes
+    inner_drain, inner_source = (source, drain) if device.vds < 0.0 else (drain, source)
+    return [f"g{tag}m  {inner_drain} {inner_source} {gate} {inner_source} {device.gm:.6e}",
+            f"g{tag}mb {inner_drain} {inner_source} {body} {inner_source} {device.gmbs:.6e}",
+            f"g{tag}ds {drain} {source} {drain} {source} {device.gds:.6e}",
+            f"c{tag}gs {gate} {inner_source} {max(-device.cgs, 0.0):.6e}",
+            f"c{tag}gd {gate} {inner_drain} {max(-device.cgd, 0.0):.6e}",
+            f"c{tag}gb {gate} {body} {max(-device.cgb, 0.0) + device.cgbo:.6e}",
+            f"c{tag}so {gate} {source} {device.cgso:.6e}",
+            f"c{tag}do {gate} {drain} {device.cgdo:.6e}",
+            f"c{tag}db {drain} {body} {device.capbd:.6e}",
+            f"c{tag}sb {source} {body} {device.capbs:.6e}"]
 
 
-def printed_values(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = re.fullmatch(rf"\s*(\S+)\s*=\s*({NUMBER})\s*", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise BenchError(f"ngspice printed no value for {', '.join(missing[:4])}"
-                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
-    return {name: values[name.lower()] for name in names}
+def linear_deck(env, cells, values, tag):
+    lines = [f"VILMO open loop, linear equivalent at {tag}",
+             f"* generated by vilmo/budget.py from the operating point of budget_open_{tag}",
+             f".include {env.header}"]
 
+    # blocks, each MOSFET as its small-signal elements
+    for instance, name in LINEAR_BLOCKS.items():
+        ports, body = block_lines(cells, name)
+        lines.append(f".subckt {name} {' '.join(ports)}")
+        for line in body:
+            device_name, element = next(iter(elements([line]).items()))
+            if element.model.endswith("fet_01v8"):
+                lines += linear_mos(device_name, element.nodes, mos(values, f"{instance}.{device_name}"))
+            else:
+                lines.append(line)
+        lines.append(f".ends {name}")
 
-def failures(text):
-    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    # the open loop of openloop.sp, with supply and bias nets at AC ground
+    deck = OPEN_LOOP.read_text()
+    for instance, name in LINEAR_BLOCKS.items():
+        words = re.search(rf"(?im)^{instance}\s.*$", deck)[0].split()
+        lines.append(" ".join([instance, *(net if net.lower() in SIGNAL_NETS else "0" for net in words[1:-1]),
+                               name]))
+
+    # Poles and zeros are searched apart, because the combined search stopped
+    # at its iteration limit at 50 and 100 uA and tt, and a stopped zero search
+    # then leaves the poles intact.
+    return "\n".join(lines + [
+        f"cdomain vout 0 {gate_load(mos(values, 'xdomain')):.6e}",
+        "vdrive fbin 0 dc 0 ac 1",
+        ".control", "set num_threads=1",
+        "ac dec 50 0.1m 100meg",
+        "let gain = abs(v(vout))",
+        "let gain_pole = gain[0] / sqrt(2)",
+        "meas ac linear_pole_hz when gain=$&gain_pole fall=1",
+        "pz fbin 0 vout 0 vol pol", "print all",
+        "pz fbin 0 vout 0 vol zer", "print all",
+        ".endc", ".end", ""])
 
 
 class PoleZero(NamedTuple):
     poles: list
     zeros: list
     limited: bool
+    zeros_limited: bool = False
 
 
 def parse_pz(text):
+    # A search that stops still prints what it found. Its warning comes ahead
+    # of the pole lines when the pole search stopped and after them when the
+    # zero search did.
     found = {"pole": [], "zero": []}
-    for line in text.splitlines():
-        match = re.fullmatch(rf"\s*(pole|zero)\(\d+\)\s*=\s*({NUMBER})\s*,\s*({NUMBER})\s*", line)
-        if match:
-            found[match.group(1)].append(complex(float(match.group(2)), float(match.group(3))))
-    if not found["pole"] and not PZ_LIMIT.search(text):
+    places = {"pole": [], "zero": []}
+    for match in re.finditer(rf"(?m)^\s*(pole|zero)\(\d+\)\s*=\s*({NUMBER})\s*,\s*({NUMBER})\s*$", text):
+        found[match[1]].append(complex(float(match[2]), float(match[3])))
+        places[match[1]].append(match.start())
+    limits = [match.start() for match in re.finditer(r"iteration limit", text, re.IGNORECASE)]
+    if not found["pole"] and not limits:
         raise BenchError("the pole-zero run printed no pole")
-    return PoleZero(found["pole"], found["zero"], bool(PZ_LIMIT.search(text)))
+    first, last = (places["pole"][0], places["pole"][-1]) if places["pole"] else (math.inf, math.inf)
+    return PoleZero(found["pole"], found["zero"], any(place < first for place in limits),
+                    any(place > last for place in limits))
 
 
 def pz_dominant_hz(result, limit_hz=1e6, cancel=0.01):
@@ -873,247 +667,90 @@ def pz_dominant_hz(result, limit_hz=1e6, cancel=0.01):
     # bias node, not the loop's pole.
     if result.limited or any(pole.real > 0.0 for pole in result.poles):
         return None
-    if any(sum(abs(other - pole) <= 1e-9 * abs(pole) for other in result.poles) > 2
-           for pole in result.poles):
+    if any(sum(abs(other - pole) <= 1e-9 * abs(pole) for other in result.poles) > 2 for pole in result.poles):
         return None
-    real = [pole.real for pole in result.poles
-            if pole.real < 0.0 and abs(pole.imag) <= 1e-6 * abs(pole.real)
-            and -pole.real / (2.0 * math.pi) < limit_hz]
-    loop = [pole for pole in real
-            if not any(abs(zero - pole) <= cancel * abs(pole) for zero in result.zeros)]
-    if not loop:
-        return None
-    return min(-pole for pole in loop) / (2.0 * math.pi)
-
-
-def ac_pole_hz(frequency, magnitude):
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if frequency.size < 3 or frequency.size != magnitude.size:
-        raise BenchError("the AC record is too short")
-    if not (np.all(np.isfinite(magnitude)) and np.all(magnitude > 0) and np.all(np.diff(frequency) > 0)):
-        raise BenchError("the AC record holds a zero, a gap or an unordered frequency")
-    if abs(magnitude[1] / magnitude[0] - 1.0) > 0.01:
-        raise BenchError("the AC sweep does not start below the dominant pole")
-    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2.0))[0]
-    if below.size == 0:
-        raise BenchError("the AC response never falls by 3 dB")
-    k = below[0]
-    x = np.log([frequency[k - 1], frequency[k]])
-    y = np.log([magnitude[k - 1], magnitude[k]])
-    target = math.log(magnitude[0] / math.sqrt(2.0))
-    return float(math.exp(x[0] + (target - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
-
-
-def read_ac(path):
-    text = read_text(path, "AC record")
-    rows = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"unread AC line in {path}: {line!r}") from None
-    if len({len(row) for row in rows}) != 1 or len(rows[0]) < 3:
-        raise BenchError(f"the AC record {path} is garbled")
-    data = np.array(rows)
-    return data[:, 0], np.hypot(data[:, 1], data[:, 2])
+    real = [pole.real for pole in result.poles if pole.real < 0.0
+            and abs(pole.imag) <= 1e-6 * abs(pole.real) and -pole.real / (2.0 * math.pi) < limit_hz]
+    loop = [pole for pole in real if not any(abs(zero - pole) <= cancel * abs(pole) for zero in result.zeros)]
+    return min(-pole for pole in loop) / (2.0 * math.pi) if loop else None
 
 
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-LOAD_NAMES     = {50e-6: "50u", 0.1e-3: "100u", 1e-3: "1m", 5e-3: "5m"}
-VOUT_WINDOW    = 0.05
-OPEN_MATCH     = 2e-3
-OPEN_LIMIT     = 10e-3
-SUPPLY_DROP    = 10e-3
-AC_SWEEP       = "dec 20 1m 100meg"
-
 
 class Environment(NamedTuple):
     folder: Path
     header: Path
     netlist: Path
-    vdd: float
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    read_text(header, "SIGNOFF_HEADER")
-    read_text(netlist, "SIGNOFF_NETLIST")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
-    return Environment(folder, header.resolve(), netlist.resolve(), vdd)
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    if missing := [name for name in names if not os.environ.get(name)]:
+        raise BenchError(f"{', '.join(missing)} not set, the bench runs under signoff")
+    env = Environment(*(Path(os.environ[name]).resolve() for name in names))
+    for path in env[1:]:
+        if not path.is_file() or not path.read_text().strip():
+            raise BenchError(f"{path} is missing or empty")
+    return env
 
 
-def _deck(title, env, body, control):
-    return "\n".join([
-        title,
-        f".include {env.header}",
-        f".include {env.netlist}",
-        f".include {ROOT / 'benches' / 'fixture.spice'}",
-        body,
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def _stimulus(load):
-    return "\n".join([
-        "venable_drive enb_drive 0 dc 0",
-        f"vload_set     load_set  0 dc {load:.6g}",
-    ])
-
-
-def run_ngspice(env, name, text, allow_failure=False):
-    deck = env.folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env.folder,
-                                capture_output=True, text=True)
-    except OSError as error:
-        if allow_failure:
-            return None
-        raise BenchError(f"ngspice did not run {deck}: {error}") from None
-    log = result.stdout + result.stderr
-    (env.folder / f"{name}.log").write_text(log)
-    if allow_failure:
-        return log if result.returncode == 0 else None
-    problems = failures(log)
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit code {result.returncode}"
-        raise BenchError(f"{deck.name} failed: {detail}; see {name}.log")
-    return log
-
-
-class ClosedLoop(NamedTuple):
+class Poles(NamedTuple):
+    load: str
     vout: float
-    feedback: float
     point: LoopPoint
+    estimate: float
+    pz: float
+    ac: float
+    linear_ac: float
+    note: str
 
 
-def closed_loop(env, load, roles, vectors):
+def poles_at(env, cells, prints, load):
     tag = LOAD_NAMES[load]
-    body = "\n".join([f".include {ROOT / 'spice' / 'vilmo.spice'}", _stimulus(load),
-                      "xdut vin 0 en vref ibias vout vilmo"])
-    probes = ["v(vin)", "v(vout)", "v(xdut.fb)", "i(vload_sense)"]
-    control = "\n".join(["op", f"print {' '.join(probes)}"] + [f"print {vector}" for vector in vectors])
-    log = run_ngspice(env, f"budget_closed_{tag}", _deck(f"budget closed loop at {tag}", env, body, control))
-    values = printed_values(log, probes + vectors)
-
-    # A grid drop of a few millivolts is expected at 5 mA.
-    if abs(values["v(vin)"] - env.vdd) > SUPPLY_DROP:
-        raise BenchError(f"VIN is {values['v(vin)']:.4f} V at {tag}, the corner's supply is {env.vdd} V")
-    vout = values["v(vout)"]
-    if abs(vout / VOUT - 1.0) > VOUT_WINDOW:
-        raise BenchError(f"VOUT is {vout:.4f} V at {tag}, so the loop is not in regulation")
-    if abs(values["i(vload_sense)"] / load - 1.0) > 0.01:
-        raise BenchError(f"the load draws {values['i(vload_sense)']:.4g} A at {tag}")
-    return ClosedLoop(vout, values["v(xdut.fb)"], loop_point(roles, values))
-
-
-class OpenLoop(NamedTuple):
-    pole_hz: float
-    from_pz: bool
-
-
-def open_loop(env, load, top, blocks, closed):
-    tag = LOAD_NAMES[load]
-    body = "\n".join([open_loop_subcircuit(top, blocks), _stimulus(load),
-                      "vfb fbin 0 dc {fbdc} ac 1",
-                      "xdut vin 0 en vref ibias vout fbin vilmo_open"])
-
-    # AC run, with one correction of FB if the open loop drifts from the
-    # closed-loop operating point
-    record = env.folder / f"budget_ac_{tag}.txt"
-    control = "\n".join(["op", "print v(vout)", f"ac {AC_SWEEP}", f"wrdata {record.name} v(vout)"])
-    feedback = closed.feedback
-    for attempt in range(2):
-        held = body.replace("{fbdc}", f"{feedback:.12g}")
-        log = run_ngspice(env, f"budget_open_{tag}", _deck(f"budget open loop at {tag}", env, held, control))
-        open_vout = printed_values(log, ["v(vout)"])["v(vout)"]
-        frequency, magnitude = read_ac(record)
-        if abs(open_vout - closed.vout) <= OPEN_MATCH:
-            break
-        feedback += (closed.vout - open_vout) / magnitude[0]
-    if abs(open_vout - closed.vout) > OPEN_LIMIT:
-        raise BenchError(f"the open loop sits at {open_vout:.4f} V against {closed.vout:.4f} V at {tag}")
-    ac_hz = ac_pole_hz(frequency, magnitude)
-
-    # pole-zero on the same open loop; its failures fall back on the AC pole
-    control = "\n".join(["op", "pz fbin 0 vout 0 vol pz", "print all"])
-    log = run_ngspice(env, f"budget_pz_{tag}", _deck(f"budget pole-zero at {tag}", env, held, control),
-                      allow_failure=True)
-    pz_hz = None
-    if log is not None:
-        try:
-            pz_hz = pz_dominant_hz(parse_pz(log))
-        except BenchError:
-            pz_hz = None
-    if pz_hz is None:
-        return OpenLoop(ac_hz, False)
-    return OpenLoop(pz_hz, True)
+    values = printed_values(run_ngspice(env.folder, f"budget_open_{tag}", open_loop_deck(env, load, prints)))
+    if missing := [vector for vector in prints + ["vout_op", "ac_pole_hz"] if vector.lower() not in values]:
+        raise BenchError(f"budget_open_{tag} printed no {missing[0]} ({len(missing)} missing)")
+    point = loop_point(values, cells)
+    text = run_ngspice(env.folder, f"budget_linear_{tag}", linear_deck(env, cells, values, tag))
+    linear = printed_values(text)
+    if "linear_pole_hz" not in linear:
+        raise BenchError(f"budget_linear_{tag} gave no AC pole")
+    result = parse_pz(text)
+    pz = pz_dominant_hz(result)
+    note = ("pole search stopped at its iteration limit" if result.limited else "pz found no loop pole"
+            if not pz else "zero search stopped at its iteration limit" if result.zeros_limited else "")
+    return Poles(tag, values["vout_op"], point, zvtc_pole_hz(point), pz, values["ac_pole_hz"],
+                 linear["linear_pole_hz"], note)
 
 
 def bench():
     env = environment()
-    blocks, _ = parse_netlist(read_text(env.netlist, "SIGNOFF_NETLIST"))
-    tops, _ = parse_netlist(read_text(ROOT / "spice" / "vilmo.spice", "top level"))
-    if "vilmo" not in tops:
-        raise BenchError("the top level holds no subcircuit vilmo")
-    top = tops["vilmo"]
-    _, fixture = parse_netlist(read_text(ROOT / "benches" / "fixture.spice", "fixture"))
-    devices = flatten(top, blocks) + [Device(element.name, element.nodes, element.model, element.params)
-                                      for element in fixture]
-    roles = find_roles(devices, pg="xdut.pg", feedback="xdut.fb")
-    vectors = role_vectors(roles)
-
-    failed = []
+    cells = env.netlist.read_text()
+    prints = operating_prints(cells)
+    found, failed = [], []
     for load in LOADS:
-        tag = LOAD_NAMES[load]
         try:
-            closed = closed_loop(env, load, roles, vectors)
+            found.append(poles_at(env, cells, prints, load))
         except BenchError as error:
             print(f"error: {error}", file=sys.stderr)
-            failed.append(tag)
-            continue
-        point = closed.point
-        estimate = zvtc_pole_hz(point)
-        try:
-            reference = open_loop(env, load, top, blocks, closed)
-        except BenchError as error:
-            print(f"error: {error}", file=sys.stderr)
-            failed.append(tag)
-            reference = None
+            failed.append(LOAD_NAMES[load])
 
-        if reference is not None and not reference.from_pz:
-            print(f"note: pz failed at {tag}, AC pole used")
-        against = f" against {reference.pole_hz:.3f} Hz" if reference is not None else ""
-        print(f"load {tag}: VOUT {closed.vout:.4f} V, p1 {estimate:.3f} Hz by zero-value time "
-              f"constants{against}, gm_p {point.gm_pass * 1e3:.3f} mS, Rz {point.rz_nulling:.1f} Ohm, "
-              f"R1 {point.r1 / 1e6:.2f} MOhm, C1 {point.c1 * 1e12:.2f} pF, Cc {point.cc * 1e12:.2f} pF, "
-              f"R2 {point.r2 / 1e3:.3f} kOhm, C_L {point.c_load * 1e9:.3f} nF")
-        if reference is not None:
-            print(f"p1_error_pct = {100.0 * (estimate / reference.pole_hz - 1.0):.3f}")
-        print(f"rz_gm = {point.rz_nulling * point.gm_pass:.4f}")
+    # Where pz stops short, the AC pole of the full open loop stands in.
+    for poles in found:
+        print(f"p1_error_pct = {100.0 * (poles.estimate / (poles.pz or poles.ac) - 1.0):.3f}")
+    print("\nDominant pole, Hz")
+    print_rows(("load", "VOUT", "zero-value", "pz, linear", "AC, linear", "AC, full", "pz against AC", "note"),
+               [(p.load, f"{p.vout:.4f} V", f"{p.estimate:.4g}", f"{p.pz:.4g}" if p.pz else "none",
+                 f"{p.linear_ac:.4g}", f"{p.ac:.4g}", f"{100.0 * (p.pz / p.ac - 1.0):+.2f}%" if p.pz else "",
+                 p.note) for p in found], sys.stdout)
+    print("\nOpen loop at its operating point")
+    print_rows(("load", "gm_p", "Rz gm_p", "R1", "C1", "Cc", "Rz", "R2", "C_L"),
+               [(p.load, f"{p.point.gm_pass * 1e3:.3f} mS", f"{p.point.rz_nulling * p.point.gm_pass:.3f}",
+                 f"{p.point.r1 / 1e6:.2f} MOhm", f"{p.point.c1 * 1e12:.2f} pF", f"{p.point.cc * 1e12:.2f} pF",
+                 f"{p.point.rz:.1f} Ohm", f"{p.point.r2 / 1e3:.2f} kOhm", f"{p.point.c_load * 1e9:.3f} nF")
+                for p in found], sys.stdout)
     if failed:
         raise BenchError(f"simulations failed at {', '.join(failed)}")
 
@@ -1126,9 +763,8 @@ def main(argv=None):
         if args.command == "bench":
             bench()
             return 0
-        print_budget()
-        return 0
-    except (BenchError, ValueError) as error:
+        return 0 if print_budget() else 1
+    except (BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
