@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post scripts and command benches call python3, which must be the venv's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout cycle budget test check signoff pending crossings clean
+.PHONY: all venv layout extracted cycle budget test check signoff pending crossings clean
 
 all: check
 
@@ -27,8 +27,18 @@ $(GDS) &: layout/vilmo_core.py
 
 layout: $(GDS)
 
+# extracted core with its parallel fingers merged, simulated by signoff/vilmo.toml
+MERGED := build/merged/vilmo_ea.spice build/merged/vilmo_pass.spice
+
+$(MERGED) &: $(GDS) vilmo/merge.py | venv
+	signoff extract signoff/vilmo_core.toml vilmo_ea vilmo_pass
+	$(PYTHON) -m vilmo.merge build/extracted/vilmo_ea.spice build/merged/vilmo_ea.spice
+	$(PYTHON) -m vilmo.merge build/extracted/vilmo_pass.spice build/merged/vilmo_pass.spice
+
+extracted: $(MERGED)
+
 # whole duty cycle at typical
-cycle: venv layout
+cycle: venv extracted
 	signoff sim signoff/vilmo.toml cycle --corner tt
 
 # error budget table
@@ -40,8 +50,13 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: venv layout
+signoff: venv extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# process and passive crossings, outside CI, recorded in doc/crossings.md
+crossings: venv extracted
+	-signoff run signoff/crossings/vilmo_crossings.toml > build/crossings.log 2>&1
+	$(PYTHON) -m vilmo.crossings build/signoff/vilmo_crossings build/crossings.log > doc/crossings.md
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

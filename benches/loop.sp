@@ -23,18 +23,28 @@ xlock     vin  0  en    vref   nbias  eni    enib    vilmo_lockout
 vinject   fb   fb_div   dc 0   ac 1
 iinject   0    fb       dc 0   ac 0
 
+* Long after the wake-up the timer has ended the boost window. Left to itself
+* the operating point can stop TC part way, which leaves the window tail on, so
+* the bench ties TC to VIN.
+rtimer    vin  xbias.tc  1meg
+
 * EN held high
 vendrive  enb_drive  0   dc 0
 vload_set load_set   0   dc {iload}
 
 .control
-save vout fb fb_div vinject#branch
+save vout fb fb_div nboost vinject#branch
 
 * operating point, checked against regulation before the sweep
 op
 let vout_op = v(vout)
 if abs(vout_op - 1.40) > 0.07
   echo "error: operating point VOUT = $&vout_op V is not regulated"
+  quit 1
+end
+let nboost_op = v(nboost)
+if nboost_op > 0.1
+  echo "error: operating point NBOOST = $&nboost_op V, the boost window is still open"
   quit 1
 end
 
