@@ -173,3 +173,65 @@ mirrors in the fine stage slowed it. The coarse tail now comes from NBIAS, like
 its threshold sink, and both are 4 um long. With two output units instead of
 three the ramp rate stays as before: 2.7 to 4.5 us at slow_cold, 3.8% nominal
 overshoot, and a plate gap of 75 mV once the wake bypass was doubled again.
+
+17 Re-Wake Held Off by the Slow ENB
+-----------------------------------
+
+With the timer capacitor reset through the delayed ENB, a sleep of 0.3 us
+discharged TC only from 0.93 to 0.63 V, so NBOOST stayed off on the re-wake,
+which took 6.07 us at 1 mA and tt (schematic, before the lockout was added). The
+reset and the NBOOST kill now follow ENIB, the fast complement of the internal
+enable, and ENB keeps its delay only for the discharge switch and the plate
+hold.
+
+18 Lockout Comparator Reading a Low Supply as Good
+--------------------------------------------------
+
+A five-transistor comparator with VREF on its diode side lost its mirror
+headroom below about 1.5 V of VIN. Its tail then pulled the output down until
+the tap-side device conducted, and the output read good from about 0.6 V of VIN,
+so on a 10 us supply ramp at tt VOUT followed VIN to 1.48 V. The comparator is
+now a symmetric OTA whose output swings to VSS, so the larger of its two input
+currents always wins, and an inverter skewed towards locked follows it.
+
+19 Lockout Tail Node Floating in Sleep
+--------------------------------------
+
+While EN was low the tap floated to VIN and the comparator's tail node rose to
+1.42 V behind it. After EN rose the internal enable came 0.45 us late at tt,
+and at slow_cold the falling tail node pulled the tap 33 mV below VREF through
+the gate capacitance. The tail node is now held at VSS in sleep, with the
+mirror supply cut so that nothing flows, and the internal enable follows EN
+within about 0.11 us at slow_cold.
+
+20 Lockout Thresholds Set by Mirror Headroom
+--------------------------------------------
+
+A strong-inversion comparator mirror of W = 8 um and L = 8 um needed 1.26 V of
+source-gate voltage, which left the input device 70 mV of drain-source voltage
+at 1.69 V. The rising threshold moved to 1.699 V at tt and the hysteresis
+spread from 6.8 to 9.8 mV over the corners. Weak-inversion mirrors of
+W = 32 um and L = 6 um give 1.6864 to 1.6876 V at every corner and temperature.
+A small capacitor on the comparator output and the skewed inverter keep LOCK
+high below about 1.3 V at -20 C, where the bench bias is weak and the output
+would otherwise float up with VIN.
+
+21 Timer Left Undecided in the Loop Bench
+-----------------------------------------
+
+The operating point of the loop bench could leave the timer capacitor part way
+(TC at 0.59 to 0.69 V in 6 of 30 samples at slow_cold), with NBOOST at 0.64 V,
+so the window tail was on during the AC sweep and the phase margin at 50 uA
+read as low as 51 deg. The bench now ties TC to VIN through 1 MOhm, as it is
+long after a wake-up, and refuses an operating point with NBOOST above 0.1 V.
+Over 30 samples the margin at 50 uA is then 56 to 66 deg at the three corners.
+
+22 Larger Overshoot Detector Too Slow
+-------------------------------------
+
+Giving the overshoot detector the fine boost's large pair and 4 um long tail
+and threshold devices, to keep its knee away from balance under mismatch,
+slowed it: the 0.1 mA wake-up at slow_cold took 5.4 us and the settling after
+a release at tt rose from 2.0 to 3.5 us. The detector keeps its smaller
+devices. Over 30 samples its knee is not reached at 50 uA, as row
+phase_margin_mismatch shows.
