@@ -60,9 +60,10 @@ run yet and stands in signoff/pending.
        before the output settles leaves the last percent to a slow loop.
      - medium
      - The boosts end on VOUT, not on time. The timer runs 10 to 11 us
-       after EN and only starts once the bias has arrived.
-     - Row wake_time at every corner. The sf and fs crossings are a later
-       stage.
+       after the internal enable and only starts once the lockout has
+       released.
+     - Row wake_time at every corner, and the wake-up rows of the crossings
+       run (section 3).
    * - 6
      - A loop gain of 40 dB at 5 mA gives 1.8 to 3.6% of load regulation and
        35.2 dB of PSRR at 1 kHz.
@@ -82,19 +83,20 @@ run yet and stands in signoff/pending.
      - Supply ramp with EN high: a timer started at power-up can expire before
        VIN reaches 1.4 V.
      - low
-     - The timer current comes from the bias mirror, so it starts with the
-       bias. A start gated on VIN above 1.5 V is not built.
-     - The supply ramps of 10 us and 100 us with EN high belong to the
-       crossings run, a later stage.
+     - Rated high by the second review (case 4 below). The VIN lockout holds
+       the timer reset until VIN passes about 1.686 V.
+     - Rows ramp_time and ramp_peak (10 and 100 us ramps), lockout_rise and
+       lockout_fall.
    * - 9
      - A load step inside the boost window at slow_cold: after a release the
        boost returns and drives PG to VIN, so the return to 5 mA meets a pass
        device that is off and VOUT drops about 0.9 V.
      - high
      - Both boosts act only while FB is below VREF, never on an overshoot.
-     - The step bench repeats both steps and a quick release and return
-       inside the boost window, and its undershoot and overshoot figures are
-       the worst over all edges.
+     - The cycle bench steps to 5 mA inside the second wake-up's boost window
+       and releases 1 us later (rows function_typical, function_corners and
+       function_mismatch). The step bench's first edge falls inside the
+       window and its second at the window's end.
    * - 10
      - Mz is off for most of the wake-up ramp, so the inner plate of Cc is not
        tied to VOUT and jumps when Mz turns on.

@@ -233,5 +233,5 @@ Giving the overshoot detector the fine boost's large pair and 4 um long tail
 and threshold devices, to keep its knee away from balance under mismatch,
 slowed it: the 0.1 mA wake-up at slow_cold took 5.4 us and the settling after
 a release at tt rose from 2.0 to 3.5 us. The detector keeps its smaller
-devices. Over 30 samples its knee is not reached at 50 uA, as row
-phase_margin_mismatch shows.
+devices. With them the phase margin at 50 uA stays at 56 deg or more over 30
+samples at each corner (row phase_margin_mismatch).
