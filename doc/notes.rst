@@ -235,3 +235,23 @@ slowed it: the 0.1 mA wake-up at slow_cold took 5.4 us and the settling after
 a release at tt rose from 2.0 to 3.5 us. The detector keeps its smaller
 devices. With them the phase margin at 50 uA stays at 56 deg or more over 30
 samples at each corner (row phase_margin_mismatch).
+
+23 Supply Ramp Tracked Through Cc
+---------------------------------
+
+On a 100 us supply ramp at fast_hot VIN keeps rising at 19.5 mV/us for 13 us
+after it passes 1.70 V. PG must rise with it, which takes about 0.8 uA into Cc,
+and the pair gives that only with an error that the overshoot detector catches
+at 1.2% above target, so VOUT returns within 1% only when the ramp stops
+(13.06 us against the 5 us of row ramp_time). Three feed-forwards were tried,
+each a PMOS diode that charges a MIM capacitor to VSS and a mirror of it into PG
+(schematic runs of the ramp bench). A 2 pF capacitor with a gain of 20 left the
+figure at 13.0 us. A gain of 30 gave 1.74 us at fast_hot and 1.38 us at tt, but
+it slowed the 10 us ramp from 1.97 to 4.63 us at fast_hot, because the
+injection grows with the ramp rate and fights the wake-up. It also depended on
+the widths of the diode and its mirror (a 1 um diode against 10 um fingers gave
+a gain near 7.5 instead of 30, from the narrow-width threshold shift). A 2.6 pF
+capacitor with a gain of 24 and equal fingers overshot the need: 18.7 us at
+fast_hot on the 100 us ramp and 5.4 us on the 10 us ramp. The injection that
+fits one ramp rate misses the other, so none was kept, and the row stands in
+signoff/pending with its best figure.
