@@ -42,11 +42,11 @@ cycle: venv extracted
 	signoff sim signoff/vilmo.toml cycle --corner tt
 
 # error budget table
-budget: venv
+budget: venv extracted
 	$(PYTHON) -m vilmo.budget
 
 # unit tests
-test: venv
+test: venv extracted
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole

@@ -26,8 +26,11 @@ vdrive    drive      0       dc 0  ac 1
 
 * Without this guess the operating point landed on a second, unregulated
 * solution with VOUT near VIN (at tt and 1 mA with VOUT alone guessed, at
-* slow_cold and 1 and 5 mA with VOUT and FB).
-.nodeset  v(vout)=1.40  v(fb)=1.00  v(pg)=0.70
+* slow_cold and 1 and 5 mA with VOUT and FB). The window for PG is narrow.
+* At 0.70 V it did the same at 5 mA (fast_hot on the schematic, slow_cold on
+* the extracted core), and 0.60 V was the one guess of 0.55, 0.60 and 0.65 V
+* that regulated at every load and corner on both.
+.nodeset  v(vout)=1.40  v(fb)=1.00  v(pg)=0.60
 
 * EN held high
 vendrive  enb_drive  0   dc 0

@@ -225,6 +225,7 @@ def test_table_refuses_to_extrapolate():
 # Netlist sizes and table
 # ---------------------------------------------------------------------------
 REDUCED = (CASES / "budget_blocks.spice").read_text()
+EXTRACTED = (CASES / "budget_extracted.spice").read_text()
 
 
 @pytest.mark.parametrize("text, value", [("50f", 50e-15), ("1.5k", 1.5e3), ("5meg", 5e6),
@@ -247,31 +248,51 @@ def test_block_lines_join_continuations():
         budget.block_lines(REDUCED, "vilmo_bias")
 
 
+def test_wiring_of_the_extraction():
+    # every capacitor on PG, the MIM units and the floating net's holder aside
+    found = budget.capacitors(EXTRACTED)
+    assert budget.wire_load(found, "pg") == pytest.approx(490e-15, rel=1e-9)
+    assert budget.wire_load(found, "pg", ("vout", "cz")) == pytest.approx(210e-15, rel=1e-9)
+    assert found[frozenset(("vout", "vss"))] == pytest.approx(210e-15, rel=1e-9)
+    assert budget.capacitors(REDUCED) == {}
+
+
 def test_sizes_of_the_reduced_blocks():
-    sizes = budget.read_sizes(REDUCED)
+    # Capacitances are compared by rel alone, because approx allows 1e-12 absolute.
+    sizes = budget.read_sizes(REDUCED, EXTRACTED)
     assert sizes.fingers == 250 and sizes.mz_fingers == 160 and sizes.diode_fingers == 2
-    assert sizes.cc == pytest.approx(2 * 5.030e-12)
+    assert sizes.cc == pytest.approx(2 * 5.030e-12, rel=1e-9)
     assert sizes.i_tail == pytest.approx(2.5e-6)
     assert sizes.i_mirrors == pytest.approx(4.5e-6)
     assert sizes.i_floor == pytest.approx(25e-9)
-    assert sizes.c_wiring == pytest.approx(350e-15)
+    assert sizes.c_wiring == pytest.approx(490e-15, rel=1e-9)
     assert sizes.tap == pytest.approx(0.5)
     assert sizes.r_divider == pytest.approx(4 * (budget.RES_HEADS + 122 * budget.RES_PER_UM))
 
 
 def test_sizes_of_the_project_netlist():
-    sizes = budget.read_sizes()
+    sizes = budget.read_sizes(extracted=EXTRACTED)
     assert sizes.fingers == 250
-    assert sizes.cc == pytest.approx(8 * 5.030e-12)
+    assert sizes.cc == pytest.approx(8 * 5.030e-12, rel=1e-9)
     assert sizes.tap == pytest.approx(1.0 / 1.4)
+
+
+def test_table_needs_the_extraction(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(budget, "EXTRACTED", tmp_path / "extracted")
+    assert budget.main([]) == 1
+    assert "run `make extracted`" in capsys.readouterr().err
 
 
 def test_sizes_refuse_a_geometry_outside_the_tables():
     with pytest.raises(ValueError, match="xpass.xmp"):
-        budget.read_sizes(REDUCED.replace("w=10 l=0.25 m=250", "w=10 l=0.18 m=250"))
+        budget.read_sizes(REDUCED.replace("w=10 l=0.25 m=250", "w=10 l=0.18 m=250"), EXTRACTED)
 
 
 def test_table_of_the_project_netlist(capsys):
+    # The table as make budget prints it, with PG wiring from the uncommitted extraction.
+    missing = [name for name in ("vilmo_ea", "vilmo_pass") if not (budget.EXTRACTED / f"{name}.spice").is_file()]
+    if missing:
+        pytest.fail(f"build/extracted has no {', '.join(missing)}, run `make extracted` first")
     assert budget.main([]) == 0
     text = capsys.readouterr().out
     assert "250 fingers" in text and "MISS" not in text
@@ -284,7 +305,7 @@ def test_table_shows_a_miss_and_fails(monkeypatch, capsys):
     assert not checks["divider tap"].met
     assert checks["VSG at 5 mA, slow_cold"].met
     project = budget.read_sizes
-    monkeypatch.setattr(budget, "read_sizes", lambda: project(REDUCED))
+    monkeypatch.setattr(budget, "read_sizes", lambda: project(REDUCED, EXTRACTED))
     assert budget.main([]) == 1
     assert "MISS" in capsys.readouterr().out
 
@@ -353,18 +374,17 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def operating_point(changes):
-    values = {}
-    for path, model in budget.mos_devices(REDUCED):
-        for name in budget.MOS_PARAMETERS:
-            values[f"@m.{path}.m{model}[{name}]"] = 0.0
+def operating_point(changes, cells=REDUCED):
+    # every printed vector, MIM units of 5 pF and divider units of 35 kOhm
+    values = dict.fromkeys(budget.operating_prints(cells), 0.0)
+    for vector in values:
+        if vector.startswith("@c."):
+            values[vector] = 5e-12
+        elif vector.startswith("@r."):
+            values[vector] = 0.4e3 if ".rhead[" in vector else 34.6e3
     for (path, name), value in changes.items():
         model = PFET if f"@m.{path}.m{PFET}[gm]" in values else NFET
         values[f"@m.{path}.m{model}[{name}]"] = value
-    values["@c.xpass.xcc1.c1[capacitance]"] = values["@c.xpass.xcc2.c1[capacitance]"] = 5e-12
-    for name in ("xr1", "xr2", "xr3", "xr4"):
-        values[f"@r.xdiv.{name}.rhead[resistance]"] = 0.4e3
-        values[f"@r.xdiv.{name}.rbody[resistance]"] = 34.6e3
     return values
 
 
@@ -394,15 +414,96 @@ def test_loop_point_from_printed_values():
     })
     point = budget.loop_point(values, REDUCED)
     assert point.r1 == pytest.approx(4e6)
-    assert point.c_bridge == pytest.approx(0.19e-12)
-    assert point.c1 == pytest.approx(3.3e-12 + 0.18e-12 - 0.19e-12 + 350e-15)
+    assert point.c_bridge == pytest.approx(0.19e-12, rel=1e-9)
+    assert point.c1 == pytest.approx(3.3e-12 + 0.18e-12 - 0.19e-12, rel=1e-9)
     assert point.r2 == pytest.approx(1.0 / (2e-3 + 1.0 / 140e3))
-    assert point.c_load == pytest.approx(1e-9 + 1.2e-12 + 500e-15)
-    assert point.cc == pytest.approx(10e-12)
+    assert point.c_load == pytest.approx(1e-9 + 1.2e-12, rel=1e-9)
+    assert point.cc == pytest.approx(10e-12, rel=1e-9)
     assert point.rz == pytest.approx(80.0)
     assert point.rz_nulling == pytest.approx(100.0)
+    assert point.pg_wiring == point.out_wiring == 0.0
     b1 = budget.zero_value_b1(4e6, point.c1, point.r2, point.c_load, 60e-3, 10e-12, 80.0, 0.19e-12)
     assert budget.zvtc_pole_hz(point) == pytest.approx(1.0 / (2 * math.pi * b1))
+
+
+def test_roles_of_the_extracted_core():
+    found = lambda role: [path for path, _ in budget.role_devices(EXTRACTED, role)]
+    assert found("pass") == ["xpass.xm0_0", "xpass.xm0_1", "xpass.xm1_0"]
+    assert found("replica") == ["xpass.xm4_0"]
+    assert found("nulling") == ["xpass.xm2_0", "xpass.xm2_1"]
+    assert found("bypass") == ["xpass.xm3_0"]
+    assert found("hold") == ["xpass.xm7_0"]
+    assert found("pg") == ["xea.xm0_0", "xea.xm0_1", "xea.xm3_0", "xea.xm5_0"]
+    assert found("sink") == ["xea.xm6_0", "xea.xm7_0"]
+
+
+def test_roles_of_the_schematic():
+    found = lambda role: [path for path, _ in budget.role_devices(REDUCED, role)]
+    assert found("pass") == ["xpass.xmp"] and found("nulling") == ["xpass.xmz"]
+    assert found("bypass") == ["xpass.xmw"] and found("sink") == ["xea.xmu7"]
+    assert found("pg") == ["xea.xm2", "xea.xm4", "xea.xmu11"]
+
+
+def test_missing_role_fails():
+    with pytest.raises(budget.BenchError, match="no hold device"):
+        budget.role_devices(EXTRACTED.replace("XM7_0 VSS ENB cz", "XM7_0 VSS ENB zg"), "hold")
+
+
+def test_prints_of_the_extracted_core():
+    prints = budget.operating_prints(EXTRACTED)
+    assert f"@m.xpass.xm0_1.m{PFET}[cgso]" in prints
+    assert f"@m.xea.xm8_0.m{PFET}[gm]" in prints
+    assert [vector for vector in prints if vector.startswith("@c.")] == [
+        "@c.xpass.x152.c1[capacitance]", "@c.xpass.x186.c1[capacitance]"]
+    assert len(prints) == (10 + 13 + 1) * len(budget.MOS_PARAMETERS) + 2 + 8
+
+
+def test_loop_point_of_the_extracted_core():
+    # Groups xm0_* carry VOUT on their source and xm1_0 on its drain, and
+    # the sink's second group is reversed too.
+    values = operating_point({
+        ("xpass.xm0_0", "gm"):    25e-3,  ("xpass.xm0_1", "gm"):    25e-3,  ("xpass.xm1_0", "gm"):    10e-3,
+        ("xpass.xm0_0", "gds"):   1e-3,   ("xpass.xm0_1", "gds"):   1e-3,   ("xpass.xm1_0", "gds"):   0.5e-3,
+        ("xpass.xm0_0", "cgg"):   1.5e-12, ("xpass.xm0_1", "cgg"):  1.5e-12, ("xpass.xm1_0", "cgg"):  0.3e-12,
+        ("xpass.xm0_0", "cgd"):   -4e-15, ("xpass.xm0_1", "cgd"):   -4e-15, ("xpass.xm1_0", "cgd"):   -2e-15,
+        ("xpass.xm0_0", "cgso"):  80e-15, ("xpass.xm0_1", "cgso"):  80e-15, ("xpass.xm1_0", "cgdo"):  10e-15,
+        ("xpass.xm0_0", "cgdo"):  70e-15, ("xpass.xm0_1", "cgdo"):  70e-15, ("xpass.xm1_0", "cgso"):  9e-15,
+        ("xpass.xm0_0", "capbs"): 0.5e-12, ("xpass.xm0_1", "capbs"): 0.5e-12, ("xpass.xm1_0", "capbd"): 0.1e-12,
+        ("xpass.xm0_0", "capbd"): 0.4e-12, ("xpass.xm1_0", "capbs"): 0.3e-12,
+        ("xpass.xm4_0", "cgg"):   12e-15,
+        ("xea.xm0_0", "gds"):     50e-9,  ("xea.xm0_1", "gds"):     50e-9,
+        ("xea.xm3_0", "gds"):     100e-9, ("xea.xm5_0", "gds"):     50e-9,
+        ("xea.xm0_0", "capbd"):   3e-15,  ("xea.xm5_0", "capbs"):   2e-15,  ("xea.xm5_0", "capbd"):   7e-15,
+        ("xea.xm3_0", "cgdo"):    1e-15,  ("xea.xm5_0", "cgso"):    0.5e-15, ("xea.xm5_0", "cgdo"):   6e-15,
+        ("xea.xm6_0", "gds"):     2e-6,   ("xea.xm7_0", "gds"):     0.2e-6,
+        ("xea.xm6_0", "capbd"):   40e-15, ("xea.xm7_0", "capbs"):   4e-15,  ("xea.xm7_0", "capbd"):   9e-15,
+        ("xpass.xm2_0", "gds"):   5e-3,   ("xpass.xm2_1", "gds"):   5e-3,
+        ("xpass.xm3_0", "gds"):   2.5e-3, ("xpass.xm7_0", "gds"):   0.0,
+        ("xdomain", "cgg"):       1e-9,
+    }, EXTRACTED)
+    point = budget.loop_point(values, EXTRACTED)
+    assert point.gm_pass == pytest.approx(60e-3)
+    assert point.r1 == pytest.approx(4e6)
+    device_bridge = 4e-15 + 4e-15 + 2e-15 + 80e-15 + 80e-15 + 10e-15
+    assert point.c_bridge == pytest.approx(device_bridge + 80e-15, rel=1e-9)
+    gates = 3.3e-12 + 2 * (80e-15 + 70e-15) + 10e-15 + 9e-15
+    pg_side = 3e-15 + 2e-15 + 1e-15 + 0.5e-15
+    assert point.c1 == pytest.approx(gates - device_bridge + 12e-15 + pg_side + 210e-15, rel=1e-9)
+    assert point.r2 == pytest.approx(1.0 / (2.5e-3 + 1.0 / 140e3 + 2.2e-6))
+    assert point.c_load == pytest.approx(1e-9 + 1.0e-12 + 0.1e-12 + 40e-15 + 4e-15 + 710e-15, rel=1e-9)
+    assert point.cc == pytest.approx(10e-12 + 200e-15, rel=1e-9)
+    assert point.rz == pytest.approx(80.0)
+    assert point.rz_nulling == pytest.approx(100.0)
+    assert point.pg_wiring == pytest.approx(490e-15, rel=1e-9)
+    assert point.out_wiring == pytest.approx(1140e-15, rel=1e-9)
+
+
+def test_linear_deck_grounds_floating_nets(tmp_path):
+    env = budget.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = budget.linear_deck(env, EXTRACTED, operating_point({}, EXTRACTED), "5m").splitlines()
+    assert "Cw4 PG 0 30f" in deck
+    assert "Cw3 PG cz 200f" in deck
+    assert not any(line.lower().startswith("rfloat") or "net_" in line for line in deck)
 
 
 def test_linear_mos_forward_and_reverse():

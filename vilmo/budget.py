@@ -268,6 +268,7 @@ def replica_share(corner, load, fingers):
 # ---------------------------------------------------------------------------
 # Netlist sizes
 # ---------------------------------------------------------------------------
+EXTRACTED = ROOT / "build" / "extracted"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -318,7 +319,30 @@ def geometry(element):
     return size(element, "w"), size(element, "l")
 
 
-def read_sizes(text=None):
+def capacitors(text):
+    # explicit capacitors of the amplifier and pass stage, summed by pair of nets
+    found = {}
+    for block_name in ("vilmo_ea", "vilmo_pass"):
+        for name, element in elements(block_lines(text, block_name)[1]).items():
+            if name.startswith("c"):
+                nets = frozenset(element.nodes)
+                found[nets] = found.get(nets, 0.0) + spice_number(element.model)
+    return found
+
+
+def wire_load(found, net, apart=()):
+    return sum(value for nets, value in found.items()
+               if net in nets and len(nets) == 2 and not nets & set(apart))
+
+
+def extracted_text():
+    paths = [EXTRACTED / f"{name}.spice" for name in ("vilmo_ea", "vilmo_pass")]
+    if missing := [path for path in paths if not path.is_file()]:
+        raise BenchError(f"{missing[0]} is missing, run `make extracted` to write the extracted core")
+    return "".join(path.read_text() for path in paths)
+
+
+def read_sizes(text=None, extracted=None):
     names = ("vilmo_ea", "vilmo_pass", "vilmo_divider")
     text = text or "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in names)
     amplifier, passes, divider = (elements(block_lines(text, name)[1]) for name in names)
@@ -338,7 +362,8 @@ def read_sizes(text=None):
 
     cc = sum(MIM_PER_UM2 * size(element, "w") * size(element, "l")
              for name, element in passes.items() if re.fullmatch(r"xcc\d+", name))
-    wiring = spice_number(passes["cwpg"].model) + spice_number(amplifier["cwpg"].model)
+    # The schematic has no wire loads, so PG takes every capacitor on it in the extraction.
+    wiring = wire_load(capacitors(extracted or extracted_text()), "pg")
 
     # NBIAS mirrors on VIN, the tail among them
     tails = [element for element in amplifier.values()
@@ -449,7 +474,8 @@ def print_budget(stream=None, sizes=None):
     sizes = sizes or read_sizes()
     print(f"Sizes in spice/: pass device {sizes.fingers} fingers, Cc {sizes.cc * 1e12:.2f} pF, "
           f"Mz {sizes.mz_fingers} fingers on a diode of {sizes.diode_fingers}, tail {sizes.i_tail * 1e6:.2f} uA, "
-          f"divider {sizes.r_divider / 1e3:.1f} kOhm\n", file=stream)
+          f"divider {sizes.r_divider / 1e3:.1f} kOhm", file=stream)
+    print(f"Wiring on PG in build/extracted: {sizes.c_wiring * 1e15:.0f} fF\n", file=stream)
     checks = budget_checks(sizes)
     print("Budget checks", file=stream)
     print_rows(("quantity", "value", "target", "result"),
@@ -502,9 +528,10 @@ def operating_prints(cells):
               for parameter in MOS_PARAMETERS]
     passes = elements(block_lines(cells, "vilmo_pass")[1])
     divider = elements(block_lines(cells, "vilmo_divider")[1])
-    prints += [f"@c.xpass.{name}.c1[capacitance]" for name in passes if re.fullmatch(r"xcc\d+", name)]
-    return prints + [f"@r.xdiv.{name}.{part}[resistance]" for name in divider if re.fullmatch(r"xr\d+", name)
-                     for part in ("rhead", "rbody")]
+    prints += [f"@c.xpass.{name}.c1[capacitance]" for name, element in passes.items()
+               if element.model.endswith("cap_mim_m3_1") and set(element.nodes) == {"pg", "cz"}]
+    return prints + [f"@r.xdiv.{name}.{part}[resistance]" for name, element in divider.items()
+                     if element.model.endswith("res_high_po") for part in ("rhead", "rbody")]
 
 
 def open_loop_deck(env, load, prints):
@@ -530,6 +557,54 @@ def gate_load(device):
 
 
 # ---------------------------------------------------------------------------
+# Devices by role
+# ---------------------------------------------------------------------------
+# Magic names the drawn devices XM<n>_<i>, keeps them in several groups and
+# may write source and drain either way round. The loop's devices are found
+# by type, gate and channel instead, in the schematic too. The PG role takes
+# every amplifier device with its channel on PG, whatever its gate.
+#   role        block          type    gate    channel
+ROLES = {
+    "pass":     ("vilmo_pass", "pfet", "pg",   ("vin", "vout")),
+    "replica":  ("vilmo_pass", "pfet", "pg",   ("vin", "rd")),
+    "nulling":  ("vilmo_pass", "pfet", "zg",   ("cz", "vout")),
+    "bypass":   ("vilmo_pass", "nfet", "vin",  ("cz", "vout")),
+    "hold":     ("vilmo_pass", "nfet", "enb",  ("cz", "vss")),
+    "pg":       ("vilmo_ea",   "fet",  None,   ("pg",)),
+    "sink":     ("vilmo_ea",   "nfet", "ubg",  ("vout", "vss")),
+}
+
+
+def role_devices(cells, role):
+    block_name, kind, gate, channel = ROLES[role]
+    instance = next(instance for instance, name in LINEAR_BLOCKS.items() if name == block_name)
+    found = [(f"{instance}.{name}", element)
+             for name, element in elements(block_lines(cells, block_name)[1]).items()
+             if element.model.endswith(f"{kind}_01v8") and gate in (None, element.nodes[1])
+             and set(channel) <= {element.nodes[0], element.nodes[2]}]
+    if not found:
+        raise BenchError(f"{block_name} has no {role} device ({kind} with gate {gate or 'any'}, "
+                         f"channel on {' and '.join(channel)})")
+    return found
+
+
+def role_sum(values, cells, role, net=""):
+    # Overlap and junction are taken on the terminal that sits on net, so
+    # groups written with source and drain swapped add up the same side.
+    total = SimpleNamespace(gm=0.0, gds=0.0, gate=0.0, drain_gate=0.0, overlap=0.0, junction=0.0)
+    for path, element in role_devices(cells, role):
+        device = mos(values, path)
+        on_drain = element.nodes[0] == net
+        total.gm += device.gm
+        total.gds += device.gds
+        total.gate += gate_load(device)
+        total.drain_gate -= device.cgd
+        total.overlap += device.cgdo if on_drain else device.cgso
+        total.junction += device.capbd if on_drain else device.capbs
+    return total
+
+
+# ---------------------------------------------------------------------------
 # Zero-value time constants
 # ---------------------------------------------------------------------------
 
@@ -543,30 +618,38 @@ class LoopPoint(NamedTuple):
     rz: float
     rz_nulling: float
     c_bridge: float
+    pg_wiring: float = 0.0
+    out_wiring: float = 0.0
 
 
 def loop_point(values, cells):
-    get = lambda path: mos(values, path)
-    passes, nulling, sink = get("xpass.xmp"), get("xpass.xmz"), get("xea.xmu7")
-    pg_drains = [get(path) for path in ("xea.xm2", "xea.xm4", "xea.xmu11")]
-    wiring = lambda block_name, name: spice_number(elements(block_lines(cells, block_name)[1])[name].model)
+    group = lambda role, net="": role_sum(values, cells, role, net)
+    passes, nulling, sink = group("pass", "vout"), group("nulling"), group("sink", "vout")
+    amplifier = group("pg", "pg")
+    wiring = capacitors(cells)
+    between = lambda *nets: wiring.get(frozenset(nets), 0.0)
 
     # PG: amplifier output, pass and replica gates less the bridge to VOUT
-    r1 = 1.0 / sum(device.gds for device in pg_drains)
-    c_bridge = -passes.cgd + passes.cgdo
-    c1 = (gate_load(passes) - c_bridge + gate_load(get("xpass.xmr1"))
-          + sum(device.capbd + device.cgdo for device in pg_drains)
-          + wiring("vilmo_ea", "cwpg") + wiring("vilmo_pass", "cwpg"))
+    # The intrinsic gate capacitance of a reversed pass group is reported on
+    # its VOUT side as well, so -cgd serves for every group.
+    r1 = 1.0 / amplifier.gds
+    c_bridge = passes.drain_gate + passes.overlap
+    c1 = (passes.gate - c_bridge + group("replica").gate + amplifier.junction + amplifier.overlap
+          + wire_load(wiring, "pg", ("vout", "cz")))
 
     # VOUT: pass drain, divider and overshoot sink against the domain
     divider = sum(value for vector, value in values.items() if vector.startswith("@r.xdiv."))
     r2 = 1.0 / (passes.gds + 1.0 / divider + sink.gds)
-    c_load = gate_load(get("xdomain")) + passes.capbd + sink.capbd + wiring("vilmo_pass", "cwout")
+    c_load = (gate_load(mos(values, "xdomain")) + passes.junction + sink.junction
+              + wire_load(wiring, "vout", ("pg", "cz")))
 
     # Miller branch: Mz with the wake bypass and the plate hold beside it
-    cc = sum(value for vector, value in values.items() if vector.startswith("@c.xpass.xcc"))
-    rz = 1.0 / (nulling.gds + get("xpass.xmw").gds + get("xpass.xmh").gds)
-    return LoopPoint(passes.gm, r1, c1, r2, c_load, cc, rz, 1.0 / nulling.gds, c_bridge)
+    # Wiring from PG to the inner plate adds to Cc. That from VOUT to the
+    # inner plate is left out, because Rz shorts it.
+    cc = sum(value for vector, value in values.items() if vector.startswith("@c.xpass.")) + between("pg", "cz")
+    rz = 1.0 / (nulling.gds + group("bypass").gds + group("hold").gds)
+    return LoopPoint(passes.gm, r1, c1, r2, c_load, cc, rz, 1.0 / nulling.gds, c_bridge + between("pg", "vout"),
+                     wire_load(wiring, "pg"), wire_load(wiring, "vout"))
 
 
 def zvtc_pole_hz(point):
@@ -602,15 +685,23 @@ def linear_deck(env, cells, values, tag):
              f".include {env.header}"]
 
     # blocks, each MOSFET as its small-signal elements
+    # Magic holds every floating piece of metal with 1e15 Ohm to ground. The
+    # poles of those nets near 0.1 Hz sent pz astray (poles in the right half
+    # plane at every load), so they are grounded here, as the estimate counts them.
     for instance, name in LINEAR_BLOCKS.items():
         ports, body = block_lines(cells, name)
+        floating = {element.nodes[0] for device_name, element in elements(body).items()
+                    if device_name.startswith("r") and element.nodes[1:] == ("0",)
+                    and spice_number(element.model) >= 1e12}
         lines.append(f".subckt {name} {' '.join(ports)}")
         for line in body:
             device_name, element = next(iter(elements([line]).items()))
             if element.model.endswith("fet_01v8"):
                 lines += linear_mos(device_name, element.nodes, mos(values, f"{instance}.{device_name}"))
-            else:
+            elif not set(element.nodes) & floating:
                 lines.append(line)
+            elif element.nodes[0] not in floating or element.nodes[1] != "0":
+                lines.append(" ".join("0" if word.lower() in floating else word for word in line.split()))
         lines.append(f".ends {name}")
 
     # the open loop of openloop.sp, with supply and bias nets at AC ground
@@ -745,12 +836,15 @@ def bench():
                [(p.load, f"{p.vout:.4f} V", f"{p.estimate:.4g}", f"{p.pz:.4g}" if p.pz else "none",
                  f"{p.linear_ac:.4g}", f"{p.ac:.4g}", f"{100.0 * (p.pz / p.ac - 1.0):+.2f}%" if p.pz else "",
                  p.note) for p in found], sys.stdout)
+    # The schematic has no wire loads since the core was drawn.
+    wired = bool(capacitors(cells))
     print("\nOpen loop at its operating point")
-    print_rows(("load", "gm_p", "Rz gm_p", "R1", "C1", "Cc", "Rz", "R2", "C_L"),
+    print_rows(("load", "gm_p", "Rz gm_p", "R1", "C1", "Cc", "Rz", "R2", "C_L", "wiring on PG, VOUT"),
                [(p.load, f"{p.point.gm_pass * 1e3:.3f} mS", f"{p.point.rz_nulling * p.point.gm_pass:.3f}",
                  f"{p.point.r1 / 1e6:.2f} MOhm", f"{p.point.c1 * 1e12:.2f} pF", f"{p.point.cc * 1e12:.2f} pF",
-                 f"{p.point.rz:.1f} Ohm", f"{p.point.r2 / 1e3:.2f} kOhm", f"{p.point.c_load * 1e9:.3f} nF")
-                for p in found], sys.stdout)
+                 f"{p.point.rz:.1f} Ohm", f"{p.point.r2 / 1e3:.2f} kOhm", f"{p.point.c_load * 1e9:.3f} nF",
+                 f"{p.point.pg_wiring * 1e15:.0f} fF, {p.point.out_wiring * 1e15:.0f} fF" if wired
+                 else "none counted (schematic)") for p in found], sys.stdout)
     if failed:
         raise BenchError(f"simulations failed at {', '.join(failed)}")
 

@@ -11,7 +11,6 @@ xmfa5  FTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
 xmu11  PG   UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5
 xmu7   VOUT UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 +      m=12
-cwpg   PG   VSS 50f
 .ends vilmo_ea
 
 .subckt vilmo_pass VIN VSS PG VOUT NBIAS ENB
@@ -24,8 +23,6 @@ xmnf   ZG   NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10
 xmr2   ZG   ZG  VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2
 xmw    CZ   VIN VOUT VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=2
 xmh    CZ   ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15
-cwpg   PG   VSS 300f
-cwout  VOUT VSS 500f
 .ends vilmo_pass
 
 .subckt vilmo_divider VOUT FB VSS
