@@ -255,3 +255,15 @@ capacitor with a gain of 24 and equal fingers overshot the need: 18.7 us at
 fast_hot on the 100 us ramp and 5.4 us on the 10 us ramp. The injection that
 fits one ramp rate misses the other, so none was kept, and the row stands in
 signoff/pending with its best figure.
+
+24 Light-Load Wake-Up Slower on the Extracted Core
+--------------------------------------------------
+
+The first full run on the extracted core gave 5.16 us for the 0.1 mA wake-up at
+slow_cold, against 3.03 us on the schematic. The overshoot was the same (3.8%),
+but the detector's pull-up then carried PG 38 mV past its light-load level and
+VOUT fell 1.5% below its final value, from where the loop recovered slowly. A
+sink of six fingers made it 5.47 us, eighteen 4.70 us and twenty-four 3.35 us
+(4.80 us at most over 30 samples), because a faster end of the overshoot stops
+the pull-up earlier. The sink has 24 fingers, and the ground current at tt is
+unchanged at 34.6 uA.

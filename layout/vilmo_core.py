@@ -521,7 +521,7 @@ def draw_ea(layout):
                 (1.0, 10.0, 2.0, ["VSS", "TAIL", "VSS"], ["NBIAS", "NBOOST"]),
                 (1.0, 10.0, 1.0, ["TAIL", "VSS", "TAIL"], ["CBG"] * 2),
                 (1.0, 6.0, 1.0, ["TAIL", "VSS"] * 2 + ["TAIL"], ["FBG"] * 2 + ["UBG"] * 2),
-                (1.0, 10.0, 0.15, ["VOUT", "VSS"] * 6 + ["VOUT"], ["UBG"] * 12)],
+                (1.0, 10.0, 0.15, ["VOUT", "VSS"] * 12 + ["VOUT"], ["UBG"] * 24)],
          [("FB", LINE), ("VREF", LINE), ("NBIAS", LINE), ("NBOOST", LINE), ("CBG", LINE), ("FBG", LINE),
           ("UBG", LINE), ("TAIL", LINE), ("DM", LINE), ("PG", LINE), ("VOUT", 1.0)]),
     ]
