@@ -63,7 +63,7 @@ run yet and stands in signoff/pending.
        after the internal enable and only starts once the lockout has
        released.
      - Row wake_time at every corner, and the wake-up rows of the crossings
-       run (section 3).
+       table (VILMO at the Crossings).
    * - 6
      - A loop gain of 40 dB at 5 mA gives 1.8 to 3.6% of load regulation and
        35.2 dB of PSRR at 1 kHz.
@@ -105,3 +105,218 @@ run yet and stands in signoff/pending.
        VOUT while VOUT is low, and turns itself off as Mz takes over.
      - Project row wake_plate, the gap between plate and VOUT during wake-up
        at every corner, worst at slow_cold and 1.70 V.
+
+2 Large-Signal Cases
+--------------------
+
+The first regulator met every small-signal row, and a review of its
+large-signal behaviour found the twelve cases of the following table. Each was
+shown by a schematic run of that regulator. The fix is the one now in the
+circuit, and each covering row belongs to signoff/vilmo.toml unless another
+configuration is named. The figures that the rows give are in the results
+table of the README, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - After a 0.1 to 5 mA step VOUT re-entered the 1% band 6.4 us (tt) to
+       6.7 us (fast_hot) later, and 5.8 to 6.2 us after the release, because
+       a fixed 2.5 uA tail slews Cc at 62 mV/us.
+     - high
+     - The fine boost (up to 10 uA from 1% below target) and the coarse boost
+       (up to about 35 uA from 10% to 4% below) are always on, and an
+       overshoot detector from 1% above target adds tail current, pulls PG up
+       directly and sinks current from VOUT. All are off near balance. A
+       bounded load-following tail was tried first and dropped (note 11).
+     - Row step_settle (every edge of the step bench), undershoot, overshoot.
+   * - A2
+     - The 0.1 mA wake-up overshot by 2.6 to 4.5% and took 4.2 to 4.5 us, 5.2 us
+       over mismatch at tt, and 8.7 us at sf, 1.70 V, -20 C.
+     - high
+     - Boost stages fed from NBIAS with long tail and threshold devices
+       (note 16), the detector from 1% above target (note 14).
+     - Rows wake_light, wake_overshoot, wake_mismatch and
+       wake_overshoot_mismatch, and the crossings table (VILMO at the
+       Crossings).
+   * - A3
+     - A re-wake after a sleep of 0.1 to 0.5 us took 10 to 23 us, because the
+       timer was reset through the slow ENB.
+     - high
+     - The timer reset and the NBOOST kill follow ENIB, the fast complement
+       of the internal enable (note 17).
+     - Rows rewake_time (sleeps of 0.1 to 12 us, 0.1 and 1 mA) and
+       rewake_mismatch.
+   * - A4
+     - With EN high during a supply ramp, VOUT followed VIN to 1.62 V before
+       the amplifier had headroom, and the boost timer had already expired.
+     - high
+     - A VIN lockout compares a res_high_po divider of VIN with VREF, biased
+       from NBIAS, with about 10 mV of hysteresis, and holds the regulator in
+       its EN-low state until VIN passes about 1.686 V (notes 18 to 20).
+     - Rows lockout_rise, lockout_fall, ramp_time and ramp_peak.
+   * - A5
+     - The diode-side input device had 135 mV of drain-source voltage at
+       slow_cold, 1.70 V, 5 mA, and a tail growing with load would have
+       left about 15 mV.
+     - medium
+     - The mirror is 20 um wide and the tail stays fixed.
+     - Row headroom (dc bench, 0.1 and 5 mA, settled and inside the boost
+       window, 1.70 V, -20 and 85 C).
+   * - A6
+     - vilmo.measure took the last sample as the final value, so a VOUT still
+       moving at the end of a record gave a time instead of an error.
+     - medium
+     - The final value must hold within 0.25% over the last microsecond of
+       the record, or of the window before the next load edge.
+     - tests/test_measure.py, with a ringing and a ramping record that must
+       be refused.
+   * - A7
+     - ngspice pz failed on the full BSIM netlist.
+     - medium
+     - The budget bench runs pz on a linear small-signal equivalent of the
+       open loop at its operating point and keeps the AC pole as a
+       cross-check.
+     - Stretch row budget_dominant_pole.
+   * - A8
+     - vilmo/budget.py carried a SPICE parser, flattener and role finder.
+     - medium
+     - Fixed device roles, a committed open-loop deck (benches/openloop.sp)
+       and a table that reads the sizes of the netlist and exits non-zero on
+       a miss.
+     - ``make budget`` and tests/test_budget.py.
+   * - A9
+     - The fault patch quoted lines that no longer existed, and a patch to a
+       drawn block's schematic no longer reaches the simulated netlist.
+     - low
+     - The Cc-to-VSS fault patches the layout script and the schematic alike
+       and rebuilds the extraction. A layout fault (replica drain on VOUT) is
+       planted in the core configuration.
+     - The faults check of signoff/vilmo.toml and signoff/vilmo_core.toml.
+   * - A10
+     - Figures in the documents and comments named no run.
+     - low
+     - Figures name their run or the row that holds them.
+     - This document, doc/notes.rst and the README.
+   * - A11
+     - ``make check`` on a fresh clone stopped because pytest was missing.
+     - low
+     - The Makefile makes build/venv from requirements.txt, and CI calls the
+       same target.
+     - .ci/run on a fresh clone.
+   * - A12
+     - A load-following tail could create a second stable state with PG at
+       TAIL and VOUT near VIN.
+     - high
+     - The tail does not follow the load. The loop bench refuses an operating
+       point that is not regulated or that leaves the boost window open.
+     - Row startup (release from PG at TAIL and VOUT at VIN, 5 mA, 1.70 to
+       1.95 V) and the loop bench's operating-point check.
+
+3 Findings 16 to 19 of the Plan Review
+--------------------------------------
+
+A reading review of the plan's second stage gave four findings, listed in the
+following table with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A load-following tail larger than the mirror diode can serve at
+       1.70 V and -20 C locks PG at TAIL with VOUT near VIN.
+     - high
+     - No load-following tail. The largest tail is the fixed one, the window
+       tail and the boosts, which are off with VOUT at VIN.
+     - Row startup at every corner and 1.70, 1.80 and 1.95 V.
+   * - 17
+     - A tail rising fivefold with the load leaves the input device about
+       15 mV of drain-source voltage at slow_cold and 1.70 V.
+     - high
+     - Mirror of W = 20 um, L = 2 um, and a fixed tail.
+     - Row headroom.
+   * - 18
+     - After a release a load-following tail is smallest just when PG must
+       rise, and a sink on VOUT alone is fought through Cc.
+     - high
+     - The overshoot detector pulls PG up directly and drives the VOUT sink
+       on the same decision (note 12).
+     - Row step_settle.
+   * - 19
+     - A lockout set by one device threshold drifts 140 to 180 mV over
+       temperature.
+     - high
+     - A res_high_po divider of VIN against VREF, biased from NBIAS, with
+       about 10 mV of hysteresis.
+     - Rows lockout_rise and lockout_fall (30 mismatch samples, -20 and
+       85 C, every corner), ramp_time and ramp_peak.
+
+4 Review of the Amplifier Change
+--------------------------------
+
+Because the change replaced the plan's load-following tail, it was read by a
+reviewer who had no part in it, working concrete cases at the worst corner with
+hand calculation and ten short schematic and extracted runs. The findings are
+listed in the following table with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 34 8 34
+
+   * - Case
+     - Finding
+     - Severity
+     - Action
+   * - Boosts and detector at balance under mismatch
+     - The detector's threshold sits about 9 mV (-20 C) above balance at FB
+       with an estimated 5 mV of 1-sigma spread, and 1 of 30 samples at
+       slow_cold and 50 uA reached its knee. Past the knee its pull-up and
+       sink would take over the loop. The loop bench's operating point left
+       the timer undecided in 6 of 30 samples, which put the window tail on
+       during the sweep.
+     - medium
+     - The loop bench ties TC to VIN and refuses an open window (note 21).
+       Larger detector devices were tried and slowed the detector (note 22).
+       Rows phase_margin_mismatch and ground_current_mismatch hold the
+       effect.
+   * - Boosts against the detector
+     - No time step of the step bench had a pull-down stage and the detector
+       on together. A 5 mA to 50 uA release at slow_cold hands off from the
+       detector to the boosts and settles in 4.2 us with no further cycle.
+     - low
+     - None.
+   * - Sink and pull-up in sleep and in the locked state
+     - Neither conducts in sleep. In the locked state (EN high, VIN below the
+       lockout threshold) NBIAS stays alive, so the fine and coarse boosts
+       pull PG against its clamp and the supply draws 87 to 88 uA at fast_hot.
+     - medium
+     - Stated in the datasheet as the current below the lockout threshold.
+       Killing FBG and CBG from ENIB needs a port of the drawn amplifier and
+       is not built.
+   * - Second operating point
+     - None found by hand. The lockout released normally on a slow ramp.
+     - low
+     - Row startup.
+   * - Slow supply ramp at fast_hot
+     - PG must rise with VIN through Cc, which needs about 0.8 to 1 uA of
+       imbalance, so VOUT sits 1.2 to 1.6% high until the ramp stops (row
+       ramp_time, 13 us). A trial capacitor from UPD to VSS was no fix.
+     - medium
+     - Stands in signoff/pending with its best figure.
+   * - Headroom at fs
+     - At fs, 1.70 V, -20 C and 5 mA the headroom is 292 mV settled and
+       277 mV in the window, more than at slow_cold.
+     - low
+     - None.

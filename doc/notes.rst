@@ -5,9 +5,11 @@
 VILMO Design Notes
 ==================
 
-Each note below records a failure that a schematic simulation showed while the
-first cut was built, its cause and the fix that is now in the netlists. The
-figures come from ``signoff sim`` runs of the schematic at the corner named.
+Each note below records a failure that a simulation showed while the regulator
+was built, its cause and the fix that is now in the netlists. The figures come
+from ``signoff sim`` runs of one bench at the corner named, on the schematic
+unless a note names the extracted core (notes 11 to 24 belong to the second
+stage, in which the core was drawn).
 
 1 Wake-Up Overshoot With a Switching Boost
 ------------------------------------------

@@ -25,8 +25,8 @@ xmk1   NBOOST ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * boost timer
 * A narrow copy of the boost mirror, about 75 nA, charges 1.4 pF. The kill device
-* takes NBOOST down once TC passes its threshold, 9.7 to 11 us after EN at the
-* three corners. Its L of 0.5 um softens the end of the window. The reset
+* takes NBOOST down once TC passes its threshold, about 10 us after the
+* internal enable (VILMO Design Notes, section 3). Its L of 0.5 um softens the end of the window. The reset
 * follows the fast ENIB rather than the delayed ENB, so that a sleep of 0.1 us
 * clears TC, and the timer starts only once the lockout has released.
 xmp3   TC    PB   VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

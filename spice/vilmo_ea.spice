@@ -47,7 +47,7 @@ xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * need not be precise. The 20x output adds up to about 35 uA for the wake ramp
 * and for deep load steps. Fed from NBIAS rather than NBOOST, because the boost
 * mirror's spread made the wake-up at 0.1 mA take 2.8 to 5.3 us over mismatch
-* at slow_cold.
+* at slow_cold (VILMO Design Notes, section 16).
 xmca1  VIN  FB   CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca2  CSP  VREF CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca5  CTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -84,7 +84,7 @@ xmu11  PG   UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 * pass device stays off while the sink takes the overshoot away. On the
 * extracted core the 0.1 mA wake-up at slow_cold took 5.16 us with 12 fingers
 * and 4.70 us with 18, because the slower end of the overshoot let the
-* pull-up carry PG past its level.
+* pull-up carry PG past its level (VILMO Design Notes, section 24).
 xmu7   VOUT UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends vilmo_ea

@@ -4,7 +4,8 @@
 .subckt vilmo_pass VIN VSS PG VOUT NBIAS ENB
 
 * pass device
-* 250 fingers of 10 um carry 5 mA at 1.11 V source-gate voltage at ss and -20 C.
+* 250 fingers of 10 um carry 5 mA at 1.11 V source-gate voltage at ss and -20 C
+* (error budget table, make budget).
 * L = 0.25 um keeps the off-state leakage at 85 C near 1 pA/um.
 xmp    VOUT PG  VIN  VIN  sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
