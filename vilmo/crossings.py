@@ -37,7 +37,12 @@ def _limit(row):
 
 def _margin(row, value):
     """Distance inside the nearer bound, negative outside."""
-    return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
 
 
 def _fails(row, value):
