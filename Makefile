@@ -56,7 +56,8 @@ signoff: venv extracted
 # process and passive crossings, outside CI, recorded in doc/crossings.md
 crossings: venv extracted
 	-signoff run signoff/crossings/vilmo_crossings.toml > build/crossings.log 2>&1
-	$(PYTHON) -m vilmo.crossings build/signoff/vilmo_crossings build/crossings.log > doc/crossings.md
+	$(PYTHON) -m vilmo.crossings build/signoff/vilmo_crossings build/crossings.log > build/crossings.md
+	cp build/crossings.md doc/crossings.md
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
