@@ -562,7 +562,7 @@ def draw_ea(layout):
     edge = first + 0.9 * len(right_side)
 
     # The VOUT line is 1 um of met2, good for 2.8 mA at the kit's 2.8 mA/um (met2
-    # DCCURRENTDENSITY AVERAGE at Tj = 90 C) against the sink's 0.5 mA peak. Its 7 drain
+    # DCCURRENTDENSITY AVERAGE at Tj = 90 C) against the sink's 0.9 mA peak. Its 13 drain
     # strips land on it with 3 vias each, 0.29 mA a via.
     reach = {net: [] for net in spines}
     for spans, ties in drawn:
