@@ -55,7 +55,7 @@ loads as explicit capacitors.
 
 The drawn core is shown below (doc/vilmo_core.png, written by layout/plot.py).
 The amplifier is scaled by 3.5. It covers 3,615 um^2 and the pass stage with Cc
-30,200 um^2 (signoff/vilmo_core.toml run of commit f9d54ba).
+30,200 um^2 (signoff/vilmo_core.toml run of commit 45dd872).
 
 ![Drawn core](doc/vilmo_core.png)
 
@@ -114,8 +114,9 @@ worst figure is given with the corner and parameters that produced it.
 | lockout_fall | ≥ 1.67 V | 1.671 V | tt temp=-20, 3sigma of 30 samples | met |
 
 The drawn core passes its own configuration, signoff/vilmo_core.toml, with
-SIGNOFF PASS on commit f9d54ba: zero DRC errors in KLayout and Magic, an LVS
-match in netgen for both cells, and core_phase_margin met on the extraction.
+SIGNOFF PASS on commit 45dd872: zero DRC errors in KLayout and Magic, an LVS
+match in netgen for both cells, and core_phase_margin met on the extraction
+(61.8 deg at tt and 50 uA at worst).
 What is not met yet or not built stands in signoff/pending, which `make check`
 prints. The process and passive crossings are recorded in the crossings table
 (VILMO at the Crossings), where only ramp_time misses, on the 100 us ramp
