@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post scripts and command benches call python3, which must be the venv's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout extracted cycle budget test check signoff pending crossings clean
+.PHONY: all venv layout extracted model cycle budget test check signoff pending crossings records clean
 
 all: check
 
@@ -37,20 +37,29 @@ $(MERGED) &: $(GDS) vilmo/merge.py | venv
 
 extracted: $(MERGED)
 
+# behavioural model, loaded by every simulation through [spice] osdi
+OSDI := build/model/vilmo.osdi
+
+$(OSDI): model/vilmo.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI)
+
 # whole duty cycle at typical
-cycle: venv extracted
+cycle: venv extracted model
 	signoff sim signoff/vilmo.toml cycle --corner tt
 
 # error budget table
-budget: venv extracted
+budget: venv extracted model
 	$(PYTHON) -m vilmo.budget
 
 # unit tests
-test: venv extracted
+test: venv extracted model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: venv extracted
+signoff: venv extracted model
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # process and passive crossings, outside CI, recorded in doc/crossings.md

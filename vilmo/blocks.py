@@ -1,0 +1,908 @@
+# ---------------------------------------------------------------------------
+# blocks.py   block benches and fits for the behavioural model
+# ---------------------------------------------------------------------------
+import math
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.special import expit
+
+from vilmo.budget import BenchError, printed_values, run_ngspice
+
+# ---------------------------------------------------------------------------
+# Bench conditions
+# ---------------------------------------------------------------------------
+VREF               = 1.000
+VOUT_HELD          = 1.40
+I_BIAS             = 1.0e-6
+PG_BELOW_VIN       = 0.75
+PG_SWEEP           = (-0.20, 0.20, 0.01)      # V about the held PG level
+FB_SWEEP           = (-0.20, 0.05, 1e-3)      # V about VREF
+C_EA_FREQUENCY     = 100e3
+BOOST_START        = 1e-6
+BOOST_EDGE         = 100e-9
+BOOST_STEP         = 0.10
+BOOST_STOP         = 4e-6
+WINDOW_START       = 1e-6
+WINDOW_STOP        = 400e-6     # ten windows, so a slow timer is still measured
+ENABLE_EDGE        = 1e-9
+PASS_VOUTS         = (1.40, 1.20, 1.00, 0.60)
+PASS_STEP          = 2e-3
+PASS_FIT_RANGE     = (20e-6, 8e-3)
+GM_LOADS           = (50e-6, 0.1e-3, 1e-3, 5e-3)
+CAP_LOADS          = (0.1e-3, 5e-3)
+CAP_FREQUENCY      = 10e3
+PLATE_FREQUENCY    = 10.0
+CLAMP_DROP         = 0.5
+ENB_STOP           = 6e-6
+
+# ---------------------------------------------------------------------------
+# Fit limits
+# ---------------------------------------------------------------------------
+AMPLIFIER_WORST    = 0.10     # of the largest current
+SINK_WORST         = 0.10     # of the largest current
+LINE_WORST         = 0.10     # of the current span of the PG sweep
+PASS_WORST         = 0.25     # relative, log domain
+GM_ERROR           = 0.25
+LEVEL_ERROR        = 0.02     # held PG against the wanted pass current
+
+BOLTZMANN_OVER_Q   = 8.617333262e-5
+ZERO_CELSIUS       = 273.15
+RISE               = 1.0 - math.exp(-1.0)
+
+AMPLIFIER_NAMES = ("i_tail", "i_window", "v_lin", "i_mod", "i_fine", "e_fine", "w_fine", "i_coarse",
+                   "e_coarse_lo", "e_coarse_hi", "i_up", "e_up", "w_up", "r_out", "v_dm")
+SINK_NAMES      = ("i_sink", "e_sink", "w_sink")
+PASS_NAMES      = ("i_spec", "v_th", "n_p", "lambda", "v_sat")
+PARAMETER_NAMES = ("ratio", "r_div", "r_ibias", "t_window", *AMPLIFIER_NAMES, *SINK_NAMES, "t_boost", "c_ea",
+                   *PASS_NAMES, "c_pg", "c_cc", "k_rz", "g_clamp", "r_dis", "t_enb")
+
+
+# ---------------------------------------------------------------------------
+# Model equations
+# ---------------------------------------------------------------------------
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + ZERO_CELSIUS)
+
+
+def step(x, edge, width):
+    return 0.5 * (1.0 + np.tanh((x - edge) / width))
+
+
+def ramp(x, low, high):
+    soft = 0.1 * (high - low)
+    plus = lambda y: soft * np.logaddexp(0.0, y / soft)
+    return (plus(x - low) - plus(x - high)) / (high - low)
+
+
+def amplifier_total(vid, window, p):
+    return (p["i_tail"] + p["i_window"] * window + p["i_fine"] * step(vid, p["e_fine"], p["w_fine"])
+            + p["i_coarse"] * ramp(vid, p["e_coarse_lo"], p["e_coarse_hi"]))
+
+
+def amplifier_current(vid, window, p, pg, vin):
+    # sinking out of PG is positive
+    total = amplifier_total(vid, window, p)
+    v_lin_eff = p["v_lin"] * np.sqrt(1.0 + total / p["i_mod"])
+    return (total * np.tanh(vid / v_lin_eff) - p["i_up"] * step(-vid, p["e_up"], p["w_up"])
+            + (pg - (vin - p["v_dm"])) / p["r_out"])
+
+
+def sink_current(vid, p):
+    return p["i_sink"] * step(-vid, p["e_sink"], p["w_sink"])
+
+
+def pass_current(vsg, vsd, p, ut):
+    overdrive = (vsg - p["v_th"]) / (2.0 * p["n_p"] * ut)
+    return (p["i_spec"] * np.logaddexp(0.0, overdrive) ** 2 * (1.0 + p["lambda"] * vsd)
+            * np.tanh(vsd / p["v_sat"]))
+
+
+def pass_gm(vsg, vsd, p, ut):
+    overdrive = (vsg - p["v_th"]) / (2.0 * p["n_p"] * ut)
+    return (p["i_spec"] * np.logaddexp(0.0, overdrive) * expit(overdrive) / (p["n_p"] * ut)
+            * (1.0 + p["lambda"] * vsd) * np.tanh(vsd / p["v_sat"]))
+
+
+def pass_vsg(current, vsd, p, ut):
+    # bisection on the monotonic pass law
+    low, high = -1.0, 5.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if pass_current(middle, vsd, p, ut) < current else (low, middle)
+    return 0.5 * (low + high)
+
+
+# ---------------------------------------------------------------------------
+# Input checks
+# ---------------------------------------------------------------------------
+
+def series(name, values, length=None, minimum=3):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name} is not a numeric array") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise BenchError(f"{name} holds {array.size} values, at least {minimum} are needed")
+    if length is not None and array.size != length:
+        raise BenchError(f"{name} holds {array.size} values against {length} of its scale")
+    if not np.all(np.isfinite(array)):
+        raise BenchError(f"{name} holds a value that is not finite")
+    return array
+
+
+def number(name, value, positive=True):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value) or (positive and value <= 0.0):
+        raise BenchError(f"{name} is {value:g}, a positive finite value is needed")
+    return value
+
+
+def rising_scale(name, values):
+    array = series(name, values)
+    if np.any(np.diff(array) <= 0.0):
+        raise BenchError(f"{name} does not rise strictly")
+    return array
+
+
+def crossing(time, signal, level, rising, after=-math.inf):
+    # first crossing past after, linear between samples
+    above = signal >= level if rising else signal <= level
+    candidates = np.nonzero(above[1:] & ~above[:-1] & (time[1:] > after))[0]
+    if not candidates.size:
+        return None
+    k = candidates[0]
+    fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return max(float(time[k] + fraction * (time[k + 1] - time[k])), after)
+
+
+def percent(fit, measured):
+    return 100.0 * (fit / measured - 1.0)
+
+
+# ---------------------------------------------------------------------------
+# Divider, bias and enable
+# ---------------------------------------------------------------------------
+
+def divider_parameters(vout, fb, current):
+    vout, fb, current = number("VOUT", vout), number("FB", fb), number("divider current", current)
+    if fb >= vout:
+        raise BenchError(f"FB of {fb:g} V is not below VOUT of {vout:g} V")
+    return {"ratio": fb / vout, "r_div": vout / current}
+
+
+def bias_input_resistance(v_ibias, current):
+    return number("V(IBIAS)", v_ibias) / number("IBIAS current", current)
+
+
+def window_time(time, enable, nboost, vin):
+    time = rising_scale("time", time)
+    enable = series("EN", enable, len(time))
+    nboost = series("NBOOST", nboost, len(time))
+    edge = crossing(time, enable, 0.5 * vin, rising=True)
+    if edge is None or enable[0] > 0.5 * vin:
+        raise BenchError("EN never rises through VIN/2")
+    on_level = float(np.max(nboost[time > edge]))
+    if on_level < 0.1:
+        raise BenchError(f"NBOOST reaches only {on_level * 1e3:.0f} mV after EN rises")
+    peak = time[time > edge][np.argmax(nboost[time > edge])]
+    end = crossing(time, nboost, 0.5 * on_level, rising=False, after=peak)
+    if end is None:
+        raise BenchError("NBOOST never falls below half its on level, the window does not end")
+    return end - edge
+
+
+def enable_parameters(v_out, i_out, clamp_drop, i_clamp):
+    return {"g_clamp": number("PG clamp current", i_clamp) / number("PG clamp drop", clamp_drop),
+            "r_dis": number("VOUT", v_out) / number("discharge current", i_out)}
+
+
+def enb_delay(time, eni, enb, vin):
+    time = rising_scale("time", time)
+    eni = series("ENI", eni, len(time))
+    enb = series("ENB", enb, len(time))
+    edge = crossing(time, eni, 0.5 * vin, rising=False)
+    if edge is None or eni[0] < 0.5 * vin:
+        raise BenchError("ENI never falls through VIN/2")
+    rise = crossing(time, enb, 0.5 * vin, rising=True, after=edge)
+    if rise is None:
+        raise BenchError("ENB never rises through VIN/2 after ENI falls")
+    return rise - edge
+
+
+# ---------------------------------------------------------------------------
+# Amplifier
+# ---------------------------------------------------------------------------
+# The boosts are placed outside the linear region around balance, each at
+# least two widths (the coarse ramp two softening lengths) past its edge, so
+# they leave the balance transconductance to the pair.
+#   name          initial   low      high     scale
+BOOST_FIT = (
+    ("i_fine",      10.0,    0.0,     500.0,   1e-6),
+    ("gap_fine",    0.002,   0.0,     0.1,     1.0),
+    ("w_fine",      0.003,   5e-4,    0.03,    1.0),
+    ("i_coarse",    35.0,    0.0,     2000.0,  1e-6),
+    ("gap_coarse",  0.0,     0.0,     0.2,     1.0),
+    ("span",        0.06,    0.01,    1.0,     1.0),
+    ("i_up",        20.0,    0.0,     500.0,   1e-6),
+    ("gap_up",      0.002,   0.0,     0.1,     1.0),
+    ("w_up",        0.003,   5e-4,    0.03,    1.0),
+)
+
+#   name      initial   low     high    scale
+SINK_FIT = (
+    ("i_sink",  500.0,   1.0,    1e5,    1e-6),
+    ("e_sink",  0.03,    0.0,    0.2,    1.0),
+    ("w_sink",  0.01,    5e-4,   0.2,    1.0),
+)
+
+BALANCE_SPAN       = 5e-3     # V either side of balance for the slope
+LINEAR_DEVIATION   = 0.10     # of the balance line, edge of the linear region
+BALANCE_WEIGHT     = 200.0    # uA per unit error of the balance slope
+
+
+class LineFit(NamedTuple):
+    slope: float
+    intercept: float
+    worst: float
+    span: float
+
+
+class CurveFit(NamedTuple):
+    parameters: dict
+    rms: float
+    worst: float
+    worst_at: float
+    largest: float
+
+
+class AmplifierFit(NamedTuple):
+    curves: CurveFit
+    line: LineFit
+    gm_off: float
+    gm_on: float
+    linear_region: tuple
+
+
+def output_line(pg, current):
+    pg = rising_scale("PG level", pg)
+    current = series("PG current", current, len(pg))
+    slope, intercept = np.polyfit(pg, current, 1)
+    if slope <= 0.0:
+        raise BenchError(f"PG current falls as PG rises ({slope:.3g} S), the sign convention is sinking positive")
+    worst = float(np.max(np.abs(current - (slope * pg + intercept))))
+    span = float(np.ptp(current))
+    if worst > LINE_WORST * span:
+        raise BenchError(f"PG sweep at balance is not a line, worst residual {worst * 1e9:.2f} nA "
+                         f"against a span of {span * 1e9:.2f} nA")
+    return LineFit(float(slope), float(intercept), worst, span)
+
+
+def balance_slope(vid, current, span=BALANCE_SPAN):
+    near = np.abs(vid) <= span
+    if np.count_nonzero(near) < 3:
+        raise BenchError(f"fewer than 3 points lie within {span * 1e3:g} mV of balance")
+    slope, intercept = np.polyfit(vid[near], current[near], 1)
+    if slope <= 0.0:
+        raise BenchError("PG current falls with vid at balance, the sign convention is sinking positive")
+    return float(slope), float(intercept)
+
+
+def linear_region(vid, current, slope, intercept):
+    # walk out from balance until the curve leaves its balance line by 10%
+    deviation = np.abs(current - (slope * vid + intercept))
+    inside = deviation <= LINEAR_DEVIATION * slope * np.abs(vid) + 1e-12
+    edges = []
+    for side in (vid < 0.0, vid > 0.0):
+        order = np.argsort(np.abs(vid[side]))
+        outside = np.nonzero(~inside[side][order])[0]
+        last = outside[0] - 1 if outside.size else len(order) - 1
+        if last < 0 or not outside.size:
+            raise BenchError("the FB sweep shows no linear region at balance, or no boost beyond it")
+        edges.append(float(np.abs(vid[side][order][last])))
+    return tuple(edges)
+
+
+def pair_parameters(gm_off, gm_on, i_tail, i_window):
+    # The two balance slopes give v_lin and i_mod in closed form.
+    gm_off, gm_on = number("gm1, window off", gm_off), number("gm1, window on", gm_on)
+    i_tail, i_window = number("i_tail", i_tail), number("i_window", i_window)
+    gain = (i_tail + i_window) / i_tail
+    ratio = gm_on / gm_off
+    if not math.sqrt(gain) < ratio < gain:
+        raise BenchError(f"gm1 grows {ratio:.3f} times with the window, outside {math.sqrt(gain):.3f} to {gain:.3f} "
+                         f"for a tail that grows {gain:.3f} times")
+    squared = (ratio / gain) ** 2
+    i_mod = (i_tail - squared * (i_tail + i_window)) / (squared - 1.0)
+    return i_tail / (gm_off * math.sqrt(1.0 + i_tail / i_mod)), i_mod
+
+
+def unpack(table, vector):
+    return {name: value * scale for (name, *_, scale), value in zip(table, vector)}
+
+
+def least_squares_fit(residual, table, what):
+    start = np.array([row[1] for row in table])
+    bounds = (np.array([row[2] for row in table]), np.array([row[3] for row in table]))
+    try:
+        result = least_squares(residual, start, bounds=bounds, x_scale="jac", max_nfev=2000)
+    except ValueError as error:
+        raise BenchError(f"{what} fit failed: {error}") from None
+    if not result.success or not np.all(np.isfinite(result.fun)):
+        raise BenchError(f"{what} fit did not converge ({result.message})")
+    return result.x
+
+
+def amplifier_parameters(boosts, fixed, region, line, vin, pg_held):
+    # The offset at balance is the PG sweep's own, so v_dm follows from the line.
+    below, above = region
+    p = dict(fixed)
+    p.update(i_fine=boosts["i_fine"], w_fine=boosts["w_fine"], i_coarse=boosts["i_coarse"],
+             i_up=boosts["i_up"], w_up=boosts["w_up"])
+    p["e_fine"] = above + 2.0 * boosts["w_fine"] + boosts["gap_fine"]
+    p["e_coarse_lo"] = above + 0.2 * boosts["span"] + boosts["gap_coarse"]
+    p["e_coarse_hi"] = p["e_coarse_lo"] + boosts["span"]
+    p["e_up"] = below + 2.0 * boosts["w_up"] + boosts["gap_up"]
+    p["r_out"] = 1.0 / line.slope
+    balance = line.slope * pg_held + line.intercept
+    p["v_dm"] = vin - pg_held + p["r_out"] * (balance + p["i_up"] * step(0.0, p["e_up"], p["w_up"]))
+    return {name: float(p[name]) for name in AMPLIFIER_NAMES}
+
+
+def fit_amplifier(vid, current_off, current_on, pg, pg_current, vin, pg_held, i_tail, i_window):
+    vid = rising_scale("vid", vid)
+    current_off = series("PG current, window off", current_off, len(vid))
+    current_on = series("PG current, window on", current_on, len(vid))
+    vin, pg_held = number("VIN", vin), number("held PG", pg_held)
+    if not vid[0] < 0.0 < vid[-1]:
+        raise BenchError("the FB sweep does not cross VREF")
+    for label, current in (("off", current_off), ("on", current_on)):
+        if not current[-1] > 0.0 > current[0]:
+            raise BenchError(f"PG current with the window {label} does not rise from sourcing to sinking "
+                             f"with vid, the sign convention is sinking positive")
+    line = output_line(pg, pg_current)
+
+    # pair from the balance slopes
+    # A free fit of all thirteen parameters traded the tail for broad boosts
+    # (i_tail at its bound, gm1 38% high at tt), so the pair is set by the
+    # balance slopes and only the boosts are fitted.
+    gm_off, intercept = balance_slope(vid, current_off)
+    gm_on = balance_slope(vid, current_on)[0]
+    v_lin, i_mod = pair_parameters(gm_off, gm_on, i_tail, i_window)
+    fixed = {"i_tail": i_tail, "i_window": i_window, "v_lin": v_lin, "i_mod": i_mod}
+    region = linear_region(vid, current_off, gm_off, intercept)
+
+    # boosts on both curves at once, in uA, balance slopes held
+    measured = np.concatenate([current_off, current_on]) * 1e6
+    balance = np.array([gm_off, gm_on])
+    parameters = lambda x: amplifier_parameters(unpack(BOOST_FIT, x), fixed, region, line, vin, pg_held)
+    model = lambda x: np.concatenate([amplifier_current(vid, window, parameters(x), pg_held, vin)
+                                      for window in (0.0, 1.0)]) * 1e6
+    slopes = lambda x: np.array([(amplifier_current(1e-4, window, parameters(x), pg_held, vin)
+                                  - amplifier_current(-1e-4, window, parameters(x), pg_held, vin)) / 2e-4
+                                 for window in (0.0, 1.0)])
+    misfit = lambda x: np.concatenate([model(x) - measured, BALANCE_WEIGHT * (slopes(x) / balance - 1.0)])
+    x = least_squares_fit(misfit, BOOST_FIT, "amplifier")
+
+    residual = model(x) - measured
+    worst = int(np.argmax(np.abs(residual)))
+    curves = CurveFit(parameters(x), float(np.sqrt(np.mean(residual ** 2))) * 1e-6,
+                      float(abs(residual[worst])) * 1e-6, float(np.tile(vid, 2)[worst]),
+                      float(np.max(np.abs(measured))) * 1e-6)
+    if curves.worst > AMPLIFIER_WORST * curves.largest:
+        raise BenchError(f"amplifier fit leaves {curves.worst * 1e6:.2f} uA at vid = {curves.worst_at * 1e3:.0f} mV, "
+                         f"more than {AMPLIFIER_WORST:.0%} of {curves.largest * 1e6:.1f} uA")
+    return AmplifierFit(curves, line, gm_off, gm_on, region)
+
+
+def fit_sink(vid, current):
+    vid = rising_scale("vid", vid)
+    current = series("VOUT sink current", current, len(vid))
+    if not vid[0] < 0.0 < vid[-1]:
+        raise BenchError("the FB sweep does not cross VREF")
+    if not current[0] > 0.0 or current[0] < 10.0 * np.max(np.abs(current[vid > 0.0])):
+        raise BenchError("VOUT sink current does not grow as FB rises above VREF, "
+                         "the sign convention is sinking positive")
+
+    measured = current * 1e6
+    model = lambda x: sink_current(vid, unpack(SINK_FIT, x)) * 1e6
+    x = least_squares_fit(lambda x: model(x) - measured, SINK_FIT, "VOUT sink")
+
+    residual = model(x) - measured
+    worst = int(np.argmax(np.abs(residual)))
+    fit = CurveFit(unpack(SINK_FIT, x), float(np.sqrt(np.mean(residual ** 2))) * 1e-6,
+                   float(abs(residual[worst])) * 1e-6, float(vid[worst]), float(np.max(np.abs(measured))) * 1e-6)
+    if fit.worst > SINK_WORST * fit.largest:
+        raise BenchError(f"VOUT sink fit leaves {fit.worst * 1e6:.2f} uA at vid = {fit.worst_at * 1e3:.0f} mV, "
+                         f"more than {SINK_WORST:.0%} of {fit.largest * 1e6:.1f} uA")
+    return fit
+
+
+def boost_time(time, current, edge_start, edge):
+    time = rising_scale("time", time)
+    current = series("PG current", current, len(time))
+    edge_start, edge = number("edge start", edge_start), number("edge", edge)
+    if not time[0] < edge_start < edge_start + edge < time[-1]:
+        raise BenchError("the record does not hold the FB edge and time after it")
+    initial = float(np.interp(edge_start, time, current))
+    final = float(current[-1])
+    if final - initial < 1e-9:
+        raise BenchError(f"PG current moves from {initial * 1e6:.3g} to {final * 1e6:.3g} uA after FB falls, "
+                         f"it must rise (sinking positive)")
+    crossed = crossing(time, current, initial + RISE * (final - initial), rising=True, after=edge_start)
+    if crossed is None:
+        raise BenchError("PG current never reaches 63% of its step")
+    lag = crossed - edge_start - 0.5 * edge
+    if lag <= 0.0:
+        raise BenchError(f"PG current reaches 63% of its step {-lag * 1e9:.1f} ns ahead of mid-edge")
+    return lag
+
+
+def capacitance(imaginary_current, frequency, what):
+    value = number(f"imaginary current of {what}", imaginary_current, positive=False) \
+        / (2.0 * math.pi * number("frequency", frequency))
+    if value <= 0.0:
+        raise BenchError(f"{what} is {value * 1e15:.3g} fF, a capacitance must be positive")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Pass stage
+# ---------------------------------------------------------------------------
+#   name      initial   low     high    scale
+PASS_FIT = (
+    ("i_spec",  1.0,     1e-3,   1e3,    1e-3),
+    ("v_th",    0.9,     0.0,    2.0,    1.0),
+    ("n_p",     1.3,     1.0,    3.0,    1.0),
+    ("lambda",  0.1,     0.0,    5.0,    1.0),
+    ("v_sat",   0.1,     0.005,  2.0,    1.0),
+)
+
+
+def pass_levels(vsg, current, targets):
+    # source-gate voltage at each wanted current, interpolated in log current
+    # Below a few nA the floor current of the Mz diode, taken from VOUT,
+    # outweighs the pass device, so only currents above 1% of the least
+    # target are used.
+    vsg = rising_scale("VSG", vsg)
+    current = series("pass current", current, len(vsg))
+    usable = current > 0.01 * min(targets)
+    if np.count_nonzero(usable) < 2 or np.any(np.diff(current[usable]) <= 0.0) or not usable[-1]:
+        raise BenchError("pass current does not rise with VSG, the sign convention is VIN to VOUT positive")
+    levels = []
+    for target in targets:
+        if not current[usable][0] < target < current[-1]:
+            raise BenchError(f"the pass sweep does not reach {target * 1e3:g} mA")
+        levels.append(float(np.interp(math.log(target), np.log(current[usable]), vsg[usable])))
+    return levels
+
+
+def measured_gm(vsg, current, targets):
+    vsg = rising_scale("VSG", vsg)
+    current = series("pass current", current, len(vsg))
+    slope = np.gradient(current, vsg)
+    return [float(np.interp(level, vsg, slope)) for level in pass_levels(vsg, current, targets)]
+
+
+def fit_pass(vsg, vsd, current, ut, window=PASS_FIT_RANGE):
+    vsg = series("VSG", vsg)
+    vsd = series("VSD", vsd, len(vsg))
+    current = series("pass current", current, len(vsg))
+    ut = number("UT", ut)
+    if np.any(vsd <= 0.0):
+        raise BenchError("VSD must be positive, VOUT below VIN")
+    if np.corrcoef(vsg, current)[0, 1] <= 0.0:
+        raise BenchError("pass current does not rise with VSG, the sign convention is VIN to VOUT positive")
+    inside = (current >= window[0]) & (current <= window[1])
+    if np.count_nonzero(inside) < 2 * len(PASS_FIT):
+        raise BenchError(f"only {np.count_nonzero(inside)} points lie from {window[0] * 1e6:g} uA "
+                         f"to {window[1] * 1e3:g} mA")
+    vsg, vsd, current = vsg[inside], vsd[inside], current[inside]
+
+    # initial threshold from the 1 mA point of the widest VSD
+    widest = vsd == vsd.max()
+    order = np.argsort(current[widest])
+    start = [row[1] for row in PASS_FIT]
+    start[1] = float(np.interp(math.log(1e-3), np.log(current[widest][order]), vsg[widest][order]))
+    table = tuple((row[0], value, *row[2:]) for row, value in zip(PASS_FIT, start))
+
+    measured = np.log(current)
+    model = lambda x: np.log(np.maximum(pass_current(vsg, vsd, unpack(table, x), ut), 1e-30))
+    x = least_squares_fit(lambda x: model(x) - measured, table, "pass stage")
+
+    residual = np.expm1(np.abs(model(x) - measured))
+    worst = int(np.argmax(residual))
+    fit = CurveFit(unpack(table, x), float(np.sqrt(np.mean(residual ** 2))), float(residual[worst]),
+                   float(current[worst]), float(current.max()))
+    if fit.worst > PASS_WORST:
+        raise BenchError(f"pass fit is {fit.worst:.0%} off at {fit.worst_at * 1e3:.3g} mA, "
+                         f"more than {PASS_WORST:.0%}")
+    return fit
+
+
+def pass_gm_check(vsg, vsd, current, p, ut, loads=GM_LOADS):
+    # fitted gm_p at the fit's own VSG for each load, as the model has it
+    measured = measured_gm(vsg, current, loads)
+    vsd = number("VSD", vsd)
+    fitted = [float(pass_gm(pass_vsg(load, vsd, p, ut), vsd, p, ut)) for load in loads]
+    for load, gm_measured, gm_fit in zip(loads, measured, fitted):
+        if gm_measured <= 0.0 or abs(gm_fit / gm_measured - 1.0) > GM_ERROR:
+            raise BenchError(f"gm_p of the pass fit at {load * 1e3:g} mA is {gm_fit * 1e3:.4g} mS against "
+                             f"{gm_measured * 1e3:.4g} mS from the sweep, more than {GM_ERROR:.0%} apart")
+    return measured, fitted
+
+
+def nulling_factor(rz, gm):
+    rz = series("Rz", rz, minimum=1)
+    gm = series("gm_p", gm, len(rz), minimum=1)
+    if np.any(rz <= 0.0) or np.any(gm <= 0.0):
+        raise BenchError("Rz and gm_p must be positive")
+    products = rz * gm
+    return float(np.exp(np.mean(np.log(products)))), products
+
+
+def split_capacitance(total, bridge):
+    total = series("PG capacitance", total, minimum=1)
+    bridge = series("Miller capacitance", bridge, len(total), minimum=1)
+    if np.any(bridge <= 0.0) or np.any(total <= bridge):
+        raise BenchError("PG capacitance must exceed the Miller capacitance, and both be positive")
+    return float(np.mean(total - bridge)), float(np.mean(bridge))
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def deck(title, env, body, control):
+    return "\n".join([title, f".include {env.header}", f".include {env.netlist}", "", *body, "",
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control,
+                      ".endc", ".end", ""])
+
+
+def bias_lines(vin, en="vin", enib="0"):
+    # IBIAS source with compliance to VIN, so it stops while the switch is open
+    return [f"vsupply     vin      0        dc {vin:.4f}",
+            f"vmeter      isource  ibias    dc 0",
+            f"bibias      vin      isource  i = {I_BIAS:g} * tanh((v(vin) - v(isource)) / 0.05)",
+            f"xbias       vin      0        ibias  {en}  {enib}  nbias  timer  vilmo_bias"]
+
+
+def divider_deck(env):
+    return deck("VILMO block bench, feedback divider", env, [
+        f"vhold_out   vout     0        dc {VOUT_HELD:.4f}",
+        "xdiv        vout     fb       0      vilmo_divider",
+    ], [
+        "op",
+        "let divider_fb = v(fb)",
+        "let divider_current = -i(vhold_out)",
+        'echo "divider_fb = $&divider_fb"',
+        'echo "divider_current = $&divider_current"',
+    ])
+
+
+def bias_deck(env, vin):
+    return deck("VILMO block bench, bias input and boost window", env, [
+        *bias_lines(vin, "en", "enib"),
+        f"venable     en       0        dc {vin:.4f} pwl(0 0 {WINDOW_START:g} 0 "
+        f"{WINDOW_START + ENABLE_EDGE:g} {vin:.4f})",
+        f"venable_b   enib     0        dc 0 pwl(0 {vin:.4f} {WINDOW_START:g} {vin:.4f} "
+        f"{WINDOW_START + ENABLE_EDGE:g} 0)",
+    ], [
+        "op",
+        "let ibias_level = v(ibias)",
+        "let ibias_current = i(vmeter)",
+        'echo "ibias_level = $&ibias_level"',
+        'echo "ibias_current = $&ibias_current"',
+        "save en timer",
+        f"tran 10n {WINDOW_STOP:g} 0 50n",
+        "let en_level = v(en)",
+        "let nboost_level = v(timer)",
+        "wrdata blocks_window.txt en_level nboost_level",
+    ])
+
+
+def amplifier_deck(env, vin):
+    pg = vin - PG_BELOW_VIN
+    low, high, increment = FB_SWEEP
+    pg_low, pg_high, pg_increment = PG_SWEEP
+    fall = f"pwl(0 {VREF:.4f} {BOOST_START:g} {VREF:.4f} {BOOST_START + BOOST_EDGE:g} {VREF - BOOST_STEP:.4f})"
+    return deck("VILMO block bench, error amplifier", env, [
+        *bias_lines(vin),
+        "",
+        "* window off and on, each on its own supply, PG and VOUT held",
+        f"vsupply_off vin_off  0        dc {vin:.4f}",
+        f"vsupply_on  vin_on   0        dc {vin:.4f}",
+        f"vref        vref     0        dc {VREF:.4f}",
+        f"vfb         fb       0        dc {VREF:.4f} {fall}",
+        "xea_off     vin_off  0  vref  fb  pg_off  out_off  nbias  0      vilmo_ea",
+        "xea_on      vin_on   0  vref  fb  pg_on   out_on   nbias  nbias  vilmo_ea",
+        f"vhold_off   pg_off   0        dc {pg:.4f} ac 1",
+        f"vhold_on    pg_on    0        dc {pg:.4f}",
+        f"vout_off    out_off  0        dc {VOUT_HELD:.4f}",
+        f"vout_on     out_on   0        dc {VOUT_HELD:.4f}",
+    ], [
+        "op",
+        "let supply_off = -i(vsupply_off)",
+        "let supply_on = -i(vsupply_on)",
+        "let balance_off = -i(vhold_off)",
+        "let balance_on = -i(vhold_on)",
+        *[f'echo "{name} = $&{name}"' for name in ("supply_off", "supply_on", "balance_off", "balance_on")],
+        "",
+        f"dc vfb {VREF + low:.4f} {VREF + high:.4f} {increment:g}",
+        "let current_off = -i(vhold_off)",
+        "let current_on = -i(vhold_on)",
+        "let sink_current = -i(vout_off)",
+        "wrdata blocks_amplifier_fb.txt current_off current_on sink_current",
+        "",
+        f"dc vhold_off {pg + pg_low:.4f} {pg + pg_high:.4f} {pg_increment:g}",
+        "let current_off = -i(vhold_off)",
+        "wrdata blocks_amplifier_pg.txt current_off",
+        "",
+        f"ac lin 1 {C_EA_FREQUENCY:g} {C_EA_FREQUENCY:g}",
+        "let c_ea_current = imag(-i(vhold_off))",
+        'echo "c_ea_current = $&c_ea_current"',
+        "",
+        "save vhold_off#branch",
+        f"tran 1n {BOOST_STOP:g} 0 1n",
+        "let current_off = -i(vhold_off)",
+        "wrdata blocks_amplifier_boost.txt current_off",
+    ])
+
+
+def pass_deck(env, vin):
+    control = []
+    for k, vout in enumerate(PASS_VOUTS):
+        control += [f"alter vhold_out dc = {vout:.4f}",
+                    f"dc vhold_pg 0 {vin:.4f} {PASS_STEP:g}",
+                    "let pass_current = i(vhold_out)",
+                    f"wrdata blocks_pass_{k}.txt pass_current"]
+    return deck("VILMO block bench, pass stage DC", env, [
+        *bias_lines(vin),
+        "venb        enb      0        dc 0",
+        "xpass       vin  0  pg  vout  nbias  enb  vilmo_pass",
+        f"vhold_pg    pg       0        dc {vin - 1.0:.4f}",
+        f"vhold_out   vout     0        dc {VOUT_HELD:.4f}",
+    ], control)
+
+
+def pass_ac_deck(env, vin, levels):
+    # PG capacitance, Miller capacitance and Rz at each held PG level
+    control = []
+    for k, level in enumerate(levels):
+        control += [f"alter vhold_pg dc = {level:.6f}",
+                    "op",
+                    f"let current_{k} = i(vhold_out)",
+                    f'echo "current_{k} = $&current_{k}"',
+                    "alter vhold_pg acmag = 1",
+                    f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                    f"let pg_{k} = imag(-i(vhold_pg))",
+                    f'echo "pg_{k} = $&pg_{k}"',
+                    "alter vhold_pg acmag = 0",
+                    "alter vhold_out acmag = 1",
+                    f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                    f"let bridge_{k} = imag(i(vhold_pg))",
+                    f'echo "bridge_{k} = $&bridge_{k}"',
+                    "alter vhold_out acmag = 0",
+                    "alter iplate acmag = 1",
+                    f"ac lin 1 {PLATE_FREQUENCY:g} {PLATE_FREQUENCY:g}",
+                    f"let rz_{k} = real(v(xpass.cz) - v(vout))",
+                    f'echo "rz_{k} = $&rz_{k}"',
+                    "alter iplate acmag = 0"]
+    return deck("VILMO block bench, pass stage AC", env, [
+        *bias_lines(vin),
+        "venb        enb      0        dc 0",
+        "xpass       vin  0  pg  vout  nbias  enb  vilmo_pass",
+        f"vhold_pg    pg       0        dc {levels[0]:.6f} ac 0",
+        f"vhold_out   vout     0        dc {VOUT_HELD:.4f} ac 0",
+        "iplate      vout     xpass.cz dc 0 ac 0",
+    ], control)
+
+
+def enable_deck(env, vin):
+    fall = f"pwl(0 {vin:.4f} {WINDOW_START:g} {vin:.4f} {WINDOW_START + ENABLE_EDGE:g} 0)"
+    return deck("VILMO block bench, enable, clamp and discharge", env, [
+        f"vsupply     vin      0        dc {vin:.4f}",
+        f"veni        eni      0        dc 0 {fall}",
+        f"vhold_pg    pg       0        dc {vin - CLAMP_DROP:.4f}",
+        f"vhold_out   vout     0        dc {VOUT_HELD:.4f}",
+        "xen         vin  0  eni  enb  pg  vout  vilmo_enable",
+    ], [
+        "op",
+        "let clamp_current = i(vhold_pg)",
+        "let discharge_current = -i(vhold_out)",
+        'echo "clamp_current = $&clamp_current"',
+        'echo "discharge_current = $&discharge_current"',
+        "save eni enb",
+        f"tran 1n {ENB_STOP:g} 0 2n",
+        "let eni_level = v(eni)",
+        "let enb_level = v(enb)",
+        "wrdata blocks_enb.txt eni_level enb_level",
+    ])
+
+
+# ---------------------------------------------------------------------------
+# Runs and records
+# ---------------------------------------------------------------------------
+
+def read_record(path, names):
+    # wrdata with a single scale and vector names in the first line
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[1:] != list(names):
+        raise BenchError(f"{path.name} holds {lines[0].split()[1:] if lines else 'nothing'}, "
+                         f"not {', '.join(names)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]], ndmin=2)
+    except ValueError:
+        raise BenchError(f"{path.name} holds a line that is not numbers") from None
+    if table.shape[0] < 3 or table.shape[1] != len(names) + 1:
+        raise BenchError(f"{path.name} holds {table.shape[0]} rows of {table.shape[1]} columns")
+    return table.T
+
+
+def simulate(env, name, text, records=(), values=()):
+    for record in records:
+        (env.folder / record).unlink(missing_ok=True)
+    found = printed_values(run_ngspice(env.folder, name, text))
+    if missing := [value for value in values if value not in found]:
+        raise BenchError(f"{name}.sp printed no {missing[0]} ({len(missing)} missing), see {name}.log")
+    return found
+
+
+def check(label, measured, fit, unit, scale):
+    return f"{label}: measured {measured * scale:.4g} {unit}, fit {fit * scale:.4g} {unit} " \
+           f"({percent(fit, measured):+.1f}%)"
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def measure_divider(env):
+    found = simulate(env, "blocks_divider", divider_deck(env), values=("divider_fb", "divider_current"))
+    return divider_parameters(VOUT_HELD, found["divider_fb"], found["divider_current"])
+
+
+def measure_bias(env, vin):
+    found = simulate(env, "blocks_bias", bias_deck(env, vin), ("blocks_window.txt",),
+                     ("ibias_level", "ibias_current"))
+    time, enable, nboost = read_record(env.folder / "blocks_window.txt", ("en_level", "nboost_level"))
+    return {"r_ibias": bias_input_resistance(found["ibias_level"], found["ibias_current"]),
+            "t_window": window_time(time, enable, nboost, vin)}
+
+
+def window_step(found):
+    # The extra tail current is the step of the amplifier's supply current less
+    # the step of what the held PG source gives it.
+    extra = (found["supply_on"] - found["supply_off"]) + (found["balance_on"] - found["balance_off"])
+    if extra <= 0.0:
+        raise BenchError(f"the window adds {extra * 1e6:.3g} uA of tail current, it must add some")
+    return extra
+
+
+def measure_amplifier(env, vin):
+    records = ("blocks_amplifier_fb.txt", "blocks_amplifier_pg.txt", "blocks_amplifier_boost.txt")
+    found = simulate(env, "blocks_amplifier", amplifier_deck(env, vin), records,
+                     ("supply_off", "supply_on", "balance_off", "balance_on", "c_ea_current"))
+    fb, current_off, current_on, sink = read_record(env.folder / records[0],
+                                                   ("current_off", "current_on", "sink_current"))
+    pg, pg_current = read_record(env.folder / records[1], ("current_off",))
+    time, boost = read_record(env.folder / records[2], ("current_off",))
+
+    # FB rises through the sweep, vid falls
+    vid = (VREF - fb)[::-1]
+    current_off, current_on, sink = current_off[::-1], current_on[::-1], sink[::-1]
+    pg_held = vin - PG_BELOW_VIN
+
+    # The main tail (xm5) is a copy of the window tail (xm5w), so both take the window step.
+    i_window = window_step(found)
+    fit = fit_amplifier(vid, current_off, current_on, pg, pg_current, vin, pg_held, i_window, i_window)
+    sink_fit = fit_sink(vid, sink)
+    p = fit.curves.parameters
+    parameters = dict(p)
+    parameters.update(sink_fit.parameters)
+    parameters["t_boost"] = boost_time(time, boost, BOOST_START, BOOST_EDGE)
+    parameters["c_ea"] = capacitance(found["c_ea_current"], C_EA_FREQUENCY, "c_ea")
+
+    # measured against fitted
+    model = lambda x, window=0.0: float(amplifier_current(x, window, p, pg_held, vin))
+    slope = lambda window: (model(1e-4, window) - model(-1e-4, window)) / 2e-4
+    at = lambda x, y: float(np.interp(x, vid, y))
+    curves = fit.curves
+    lines = [
+        f"amplifier FB sweep: RMS residual {curves.rms * 1e6:.2f} uA, worst {curves.worst * 1e6:.2f} uA "
+        f"at vid = {curves.worst_at * 1e3:.0f} mV (limit {AMPLIFIER_WORST * curves.largest * 1e6:.2f} uA)",
+        f"window tail step from the supply currents: {i_window * 1e6:.3f} uA, taken for i_tail and i_window",
+        f"linear region at balance: {-fit.linear_region[0] * 1e3:.0f} to {fit.linear_region[1] * 1e3:.0f} mV",
+        check("gm1 at balance, window off", fit.gm_off, slope(0.0), "uS", 1e6),
+        check("gm1 at balance, window on", fit.gm_on, slope(1.0), "uS", 1e6),
+        check("I_pg at vid = 20 mV, window off", at(0.02, current_off), model(0.02), "uA", 1e6),
+        check("I_pg at vid = 50 mV, window off", at(0.05, current_off), model(0.05), "uA", 1e6),
+        check(f"I_pg at vid = {BOOST_STEP * 1e3:.0f} mV, window off", at(BOOST_STEP, current_off),
+              model(BOOST_STEP), "uA", 1e6),
+        check(f"I_pg at vid = {BOOST_STEP * 1e3:.0f} mV, window on", at(BOOST_STEP, current_on),
+              model(BOOST_STEP, 1.0), "uA", 1e6),
+        check(f"I_pg at vid = {vid[-1] * 1e3:.0f} mV, window off", current_off[-1], model(vid[-1]), "uA", 1e6),
+        check("I_pg at vid = -20 mV, window off", at(-0.02, current_off), model(-0.02), "uA", 1e6),
+        check(f"I_pg at vid = {vid[0] * 1e3:.0f} mV, window off", current_off[0], model(vid[0]), "uA", 1e6),
+        f"PG sweep at balance: r_out {p['r_out'] / 1e6:.2f} MOhm, v_dm {p['v_dm']:.3f} V, "
+        f"worst line residual {fit.line.worst * 1e9:.2f} nA",
+        f"VOUT sink: RMS residual {sink_fit.rms * 1e6:.2f} uA, worst {sink_fit.worst * 1e6:.2f} uA "
+        f"at vid = {sink_fit.worst_at * 1e3:.0f} mV (limit {SINK_WORST * sink_fit.largest * 1e6:.1f} uA)",
+        check(f"VOUT sink at vid = {vid[0] * 1e3:.0f} mV", sink[0], sink_current(vid[0], sink_fit.parameters),
+              "uA", 1e6),
+    ]
+    return parameters, lines
+
+
+def measure_pass(env, vin, ut):
+    records = tuple(f"blocks_pass_{k}.txt" for k in range(len(PASS_VOUTS)))
+    simulate(env, "blocks_pass", pass_deck(env, vin), records)
+    sweeps = []
+    for record, vout in zip(records, PASS_VOUTS):
+        pg, current = read_record(env.folder / record, ("pass_current",))
+        sweeps.append(((vin - pg)[::-1], np.full(len(pg), vin - vout), current[::-1]))
+    vsg, vsd, current = (np.concatenate(columns) for columns in zip(*sweeps))
+    fit = fit_pass(vsg, vsd, current, ut)
+    p = fit.parameters
+
+    # gm_p at the loads, VOUT at 1.40 V
+    held_vsg, held_vsd, held_current = sweeps[0]
+    levels = pass_levels(held_vsg, held_current, GM_LOADS)
+    measured, fitted = pass_gm_check(held_vsg, held_vsd[0], held_current, p, ut)
+    lines = [f"pass sweep, {PASS_FIT_RANGE[0] * 1e6:g} uA to {PASS_FIT_RANGE[1] * 1e3:g} mA: RMS error "
+             f"{fit.rms:.1%}, worst {fit.worst:.1%} at {fit.worst_at * 1e3:.3g} mA (limit {PASS_WORST:.0%})"]
+    lines += [check(f"gm_p at {load * 1e3:g} mA", gm_measured, gm_fit, "mS", 1e3)
+              for load, gm_measured, gm_fit in zip(GM_LOADS, measured, fitted)]
+
+    # capacitances and Rz at the held PG levels
+    names = [f"{name}_{k}" for k in range(len(GM_LOADS)) for name in ("current", "pg", "bridge", "rz")]
+    found = simulate(env, "blocks_pass_ac", pass_ac_deck(env, vin, [vin - level for level in levels]),
+                     values=names)
+    for k, load in enumerate(GM_LOADS):
+        if abs(found[f"current_{k}"] / load - 1.0) > LEVEL_ERROR:
+            raise BenchError(f"held PG gives {found[f'current_{k}'] * 1e3:.4g} mA, not {load * 1e3:g} mA")
+    picked = [GM_LOADS.index(load) for load in CAP_LOADS]
+    total = [capacitance(found[f"pg_{k}"], CAP_FREQUENCY, "PG capacitance") for k in picked]
+    bridge = [capacitance(found[f"bridge_{k}"], CAP_FREQUENCY, "Miller capacitance") for k in picked]
+    c_pg, c_cc = split_capacitance(total, bridge)
+    rz = [number("Rz", found[f"rz_{k}"]) for k in range(len(GM_LOADS))]
+    k_rz, products = nulling_factor(rz, fitted)
+
+    lines += [f"PG capacitance at {load * 1e3:g} mA: c_pg {(whole - miller) * 1e12:.3f} pF "
+              f"({percent(whole - miller, c_pg):+.1f}% from the mean), c_cc {miller * 1e12:.2f} pF"
+              for load, whole, miller in zip(CAP_LOADS, total, bridge)]
+    for load, resistance, product in zip(GM_LOADS, rz, products):
+        lines.append(f"Rz gm_p at {load * 1e3:g} mA: Rz {resistance:.1f} Ohm, product {product:.3f}, "
+                     f"k_rz {k_rz:.3f} ({percent(k_rz, product):+.1f}%)")
+    parameters = dict(p)
+    parameters.update(c_pg=c_pg, c_cc=c_cc, k_rz=k_rz)
+    return parameters, lines
+
+
+def measure_enable(env, vin):
+    found = simulate(env, "blocks_enable", enable_deck(env, vin), ("blocks_enb.txt",),
+                     ("clamp_current", "discharge_current"))
+    time, eni, enb = read_record(env.folder / "blocks_enb.txt", ("eni_level", "enb_level"))
+    parameters = enable_parameters(VOUT_HELD, found["discharge_current"], CLAMP_DROP, found["clamp_current"])
+    parameters["t_enb"] = enb_delay(time, eni, enb, vin)
+    return parameters
+
+
+def measure(env, vdd, temp_c):
+    vin, ut = number("vdd", vdd), thermal_voltage(number("temperature", temp_c, positive=False))
+    parameters = measure_divider(env)
+    parameters.update(measure_bias(env, vin))
+    amplifier, amplifier_lines = measure_amplifier(env, vin)
+    parameters.update(amplifier)
+    passes, pass_lines = measure_pass(env, vin, ut)
+    parameters.update(passes)
+    parameters.update(measure_enable(env, vin))
+    parameters = {name: float(parameters[name]) for name in PARAMETER_NAMES}
+    return parameters, amplifier_lines + pass_lines
