@@ -12,7 +12,7 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
     electrical VIN, VSS, EN, VREF, IBIAS, VOUT;
 
     // pass gate, inner plate of Cc, and state nodes (1 V = on, 1 V = 1 uA)
-    electrical pg, cz;
+    electrical pg, cz, nbias;
     electrical lock, eni, enb, clock, boost, up, sink;
 
     // -----------------------------------------------------------------------
@@ -27,7 +27,9 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
     parameter real g_hold      = 2e-4    from (0:inf);
 
     // bias and wake window
-    parameter real r_ibias     = 0.55e6  from (0:inf);
+    parameter real v_nbias     = 0.6     from (0:inf);
+    parameter real c_nbias     = 2e-12   from (0:inf);
+    parameter real n_bias      = 1.3     from (0:inf);
     parameter real i_bias_nom  = 1e-6    from (0:inf);
     parameter real t_window    = 10e-6   from (0:inf);
     parameter real i_rest      = 20e-6   from [0:inf);
@@ -140,9 +142,13 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
         // Bias and wake window
         // -------------------------------------------------------------------
         // The bias input follows the EN pin, as the lockout needs bias to release.
-        I(IBIAS, VSS) <+ enp * V(IBIAS, VSS) / r_ibias + 1e-12 * V(IBIAS, VSS);
-        b = enp * V(IBIAS, VSS) / r_ibias / i_bias_nom;
-        b = 0.5 * (b + sqrt(b * b + 1e-6));
+        // NBIAS comes up as the input current charges the mirror gates, and every
+        // current of the amplifier follows the diode's current.
+        I(IBIAS, nbias) <+ 1e-4 * enp * V(IBIAS, nbias) + 1e-12 * V(IBIAS, nbias);
+        I(nbias, VSS)   <+ c_nbias * ddt(V(nbias, VSS))
+                           + i_bias_nom * limexp((V(nbias, VSS) - v_nbias) / (n_bias * ut))
+                           + 1e-4 * (1.0 - enp) * V(nbias, VSS);
+        b = limexp((V(nbias, VSS) - v_nbias) / (n_bias * ut));
 
         // clock ramps towards 1.5 and crosses 1 at t_window, reset while disabled
         I(clock, VSS) <+ V(eni, VSS) * (V(clock, VSS) - 1.5) * ln(3.0) / t_window

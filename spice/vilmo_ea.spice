@@ -44,8 +44,9 @@ xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * coarse boost, tapering from 10% to 4% below target, always on
 * Strong-inversion pair, so the boost tapers over a wide range and most of the
 * ramp current is gone before VOUT arrives. Its threshold at 55% of a 4 uA tail
-* need not be precise. The 20x output adds up to about 35 uA for the wake ramp
-* and for deep load steps. Fed from NBIAS rather than NBOOST, because the boost
+* need not be precise. With the fine boost and the tail, the amplifier sinks
+* about 29 uA from PG at 10% below target and 62 uA at 20% below (extracted,
+* tt, model bench), for the wake ramp and for deep load steps. Fed from NBIAS rather than NBOOST, because the boost
 * mirror's spread made the wake-up at 0.1 mA take 2.8 to 5.3 us over mismatch
 * at slow_cold (VILMO Design Notes, section 16).
 xmca1  VIN  FB   CTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,7 +80,9 @@ xmu9   UPD  UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 xmu10  UPD  UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu11  PG   UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* overshoot sink, about 0.9 mA peak from VOUT on the same decision
+* overshoot sink from VOUT on the same decision
+* About 0.06 mA at 2% above target and 0.38 mA at 5% above (extracted, tt,
+* model bench), still rising beyond.
 * A sink alone is fought through Cc, but with PG pulled up at the same time the
 * pass device stays off while the sink takes the overshoot away. On the
 * extracted core the 0.1 mA wake-up at slow_cold took 5.16 us with 12 fingers

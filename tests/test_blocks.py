@@ -131,12 +131,22 @@ def test_divider_refuses(vout, fb, current):
         blocks.divider_parameters(vout, fb, current)
 
 
-def test_bias_input_resistance():
-    assert blocks.bias_input_resistance(0.6, 1e-6) == pytest.approx(600e3)
+def test_bias_charge():
+    time = np.linspace(0.0, 10e-6, 2001)
+    enable = np.where(time >= 1e-6, VIN, 0.0)
+    nbias = np.clip((time - 1e-6) * 1e-6 / 2e-12, 0.0, 0.6)
+    assert blocks.bias_charge(time, enable, nbias, VIN, 1e-6) == pytest.approx(2e-12, rel=0.01)
+    # half the current charges the same load twice as slowly
+    slow = np.clip((time - 1e-6) * 0.5e-6 / 2e-12, 0.0, 0.6)
+    assert blocks.bias_charge(time, enable, slow, VIN, 0.5e-6) == pytest.approx(2e-12, rel=0.01)
     with pytest.raises(BenchError):
-        blocks.bias_input_resistance(0.6, -1e-6)
+        blocks.bias_charge(time, enable, np.zeros_like(time), VIN, 1e-6)
     with pytest.raises(BenchError):
-        blocks.bias_input_resistance(math.nan, 1e-6)
+        blocks.bias_charge(time, enable, nbias, VIN, -1e-6)
+    with pytest.raises(BenchError):
+        blocks.bias_charge(time, enable, nbias[:-5], VIN, 1e-6)
+    with pytest.raises(BenchError):
+        blocks.bias_charge(time, np.zeros_like(time), nbias, VIN, 1e-6)
 
 
 def window_record(end=11e-6, on=0.6):

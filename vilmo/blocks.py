@@ -55,7 +55,7 @@ AMPLIFIER_NAMES = ("i_tail", "i_window", "v_lin", "i_mod", "i_fine", "e_fine", "
                    "e_coarse_lo", "e_coarse_hi", "i_up", "e_up", "w_up", "r_out", "v_dm")
 SINK_NAMES      = ("i_sink", "e_sink", "w_sink")
 PASS_NAMES      = ("i_spec", "v_th", "n_p", "lambda", "v_sat")
-PARAMETER_NAMES = ("ratio", "r_div", "r_ibias", "t_window", *AMPLIFIER_NAMES, *SINK_NAMES, "t_boost", "c_ea",
+PARAMETER_NAMES = ("ratio", "r_div", "v_nbias", "c_nbias", "t_window", *AMPLIFIER_NAMES, *SINK_NAMES, "t_boost", "c_ea",
                    *PASS_NAMES, "c_pg", "c_cc", "k_rz", "g_clamp", "r_dis", "t_enb")
 
 
@@ -176,8 +176,21 @@ def divider_parameters(vout, fb, current):
     return {"ratio": fb / vout, "r_div": vout / current}
 
 
-def bias_input_resistance(v_ibias, current):
-    return number("V(IBIAS)", v_ibias) / number("IBIAS current", current)
+def bias_charge(time, enable, nbias, vin, current):
+    """NBIAS load as the 1 uA input sees it, from the time NBIAS takes to reach 90%."""
+    time = rising_scale("time", time)
+    enable = series("EN", enable, len(time))
+    nbias = series("NBIAS", nbias, len(time))
+    edge = crossing(time, enable, 0.5 * vin, rising=True)
+    if edge is None or enable[0] > 0.5 * vin:
+        raise BenchError("EN never rises through VIN/2")
+    final = float(nbias[-1])
+    if final < 0.1:
+        raise BenchError(f"NBIAS reaches only {final * 1e3:.0f} mV after EN rises")
+    reached = crossing(time, nbias, 0.9 * final, rising=True, after=edge)
+    if reached is None:
+        raise BenchError("NBIAS never reaches 90% of its final level")
+    return number("IBIAS current", current) * (reached - edge) / (0.9 * final)
 
 
 def window_time(time, enable, nboost, vin):
@@ -586,23 +599,31 @@ def divider_deck(env):
 
 
 def bias_deck(env, vin):
+    # The amplifier is attached for its load on NBIAS, which sets how long NBIAS
+    # takes to come up after EN. Its inputs sit as at the start of a wake-up.
     return deck("VILMO block bench, bias input and boost window", env, [
         *bias_lines(vin, "en", "enib"),
         f"venable     en       0        dc {vin:.4f} pwl(0 0 {WINDOW_START:g} 0 "
         f"{WINDOW_START + ENABLE_EDGE:g} {vin:.4f})",
         f"venable_b   enib     0        dc 0 pwl(0 {vin:.4f} {WINDOW_START:g} {vin:.4f} "
         f"{WINDOW_START + ENABLE_EDGE:g} 0)",
+        f"vref_held   vref     0        dc 1.0",
+        f"vfb_held    fb       0        dc 0",
+        f"vpg_held    pg       0        dc {vin:.4f}",
+        f"vout_held   vout     0        dc 0",
+        f"xea         vin      0        vref  fb  pg  vout  nbias  timer  vilmo_ea",
     ], [
         "op",
         "let ibias_level = v(ibias)",
         "let ibias_current = i(vmeter)",
         'echo "ibias_level = $&ibias_level"',
         'echo "ibias_current = $&ibias_current"',
-        "save en timer",
+        "save en timer nbias",
         f"tran 10n {WINDOW_STOP:g} 0 50n",
         "let en_level = v(en)",
         "let nboost_level = v(timer)",
-        "wrdata blocks_window.txt en_level nboost_level",
+        "let nbias_level = v(nbias)",
+        "wrdata blocks_window.txt en_level nboost_level nbias_level",
     ])
 
 
@@ -772,8 +793,10 @@ def measure_divider(env):
 def measure_bias(env, vin):
     found = simulate(env, "blocks_bias", bias_deck(env, vin), ("blocks_window.txt",),
                      ("ibias_level", "ibias_current"))
-    time, enable, nboost = read_record(env.folder / "blocks_window.txt", ("en_level", "nboost_level"))
-    return {"r_ibias": bias_input_resistance(found["ibias_level"], found["ibias_current"]),
+    time, enable, nboost, nbias = read_record(env.folder / "blocks_window.txt",
+                                              ("en_level", "nboost_level", "nbias_level"))
+    return {"v_nbias": number("V(IBIAS)", found["ibias_level"]),
+            "c_nbias": bias_charge(time, enable, nbias, vin, found["ibias_current"]),
             "t_window": window_time(time, enable, nboost, vin)}
 
 

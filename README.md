@@ -16,8 +16,8 @@ Large events are handled by steering stages that are off near balance, so they
 leave the loop gain alone. A fine boost (from about 1% below target) and a
 coarse boost (from 10% to 4% below) add tail current while VOUT is low, and an
 overshoot detector (from about 1% above target) adds tail current, pulls PG up
-directly and sinks up to about 0.9 mA from VOUT. During a wake-up a timer adds a
-window tail for about 10 us. A VIN lockout holds the regulator in its EN-low
+directly and sinks current from VOUT (about 0.38 mA at 5% above target). During
+a wake-up a timer adds a window tail for about 10 us. A VIN lockout holds the regulator in its EN-low
 state until VIN passes about 1.686 V, so a supply ramp with EN high becomes an
 ordinary wake-up.
 
