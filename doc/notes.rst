@@ -269,3 +269,28 @@ sink of six fingers made it 5.47 us, eighteen 4.70 us and twenty-four 3.35 us
 (4.80 us at most over 30 samples), because a faster end of the overshoot stops
 the pull-up earlier. The sink has 24 fingers, and the ground current at tt is
 unchanged at 34.6 uA.
+
+25 Model Fitted All at Once
+---------------------------
+
+The first fit of the amplifier took its thirteen parameters from the two swept
+curves (window off and on) in one least-squares run. It met the residual bound
+but landed on a tail of 0.1 uA, a mirror voltage of 2.07 V and a gain at balance
+38% too high, because a small tail with a narrow linear range and a wide boost
+describe the same curve. The tail and the window tail are now taken from the
+step in supply current between the two curves (they are the same device), the
+linear range from the slopes at balance, and only the boosts are fitted, kept
+outside the linear region around balance. At tt the gain at balance is then
+within 3% and the large-signal current within 2.3% from 50 to 200 mV of error.
+
+26 Model Waking Ahead of the Transistors
+----------------------------------------
+
+With the bias taken as present from the EN edge on, the model's 1 mA wake-up
+took 1.73 us at tt against 2.56 us for the transistors, and its VOUT rose about
+0.8 us early. In the transistors NBIAS comes up only as the 1 uA input charges
+the gates of every tail it feeds, about 0.6 V in 0.8 us, and PG stays at VIN
+until then. The model now has an NBIAS node with that load, measured from the
+time NBIAS takes to reach 90% with the amplifier attached (1.31 pF at tt), and
+the 1 mA wake-up on the model takes 2.51 us at tt and 2.30 us at slow_cold
+against 2.56 and 2.37 us for the transistors (model bench, signoff sim).
