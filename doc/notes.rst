@@ -294,3 +294,25 @@ until then. The model now has an NBIAS node with that load, measured from the
 time NBIAS takes to reach 90% with the amplifier attached (1.31 pF at tt), and
 the 1 mA wake-up on the model takes 2.51 us at tt and 2.30 us at slow_cold
 against 2.56 and 2.37 us for the transistors (model bench, signoff sim).
+
+27 Model Overshoot Short of the Transistors
+-------------------------------------------
+
+With the overshoot detector's pull-up and sink drawn as tanh steps that followed
+the boosts' lag of 83 ns, the model's overshoot on the 5 to 0.1 mA edge was
+142 mV at tt against 190 mV for the transistors. The swept currents of the
+detector rise as ramps from about 1.2% above target, not as steps, and a step
+of FB upward shows that the detector answers in 289 ns at tt, far slower than
+the boosts. Both are now fitted (ramps with a 3 mV corner, and a lag of their
+own), and the model's overshoot is 152 mV at tt, 142 mV at slow_cold and 166 mV
+at fast_hot against 190, 178 and 204 mV (model bench, signoff sim). The rest is
+left in the mirror and the detector's own nodes, which the model does not have.
+
+28 Singular Matrix at the Model's Operating Point
+-------------------------------------------------
+
+At fast_hot the model's first Newton step of the operating point met a
+singular matrix at PG and ENB, and ngspice recovered by gmin stepping. Which
+card hit it changed with the last digits of the parameters, so the model decks
+now start the operating point from gmin stepping (.options noopiter), and every
+internal node of the model has a leak of 1 nS.

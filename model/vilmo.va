@@ -53,12 +53,14 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
     parameter real e_coarse_lo = 0.040;
     parameter real e_coarse_hi = 0.100;
     parameter real i_up        = 20e-6   from [0:inf);
-    parameter real e_up        = 0.010;
-    parameter real w_up        = 0.004   from (0:inf);
+    parameter real e_up_lo     = 0.010;
+    parameter real e_up_hi     = 0.060;
     parameter real i_sink      = 0.9e-3  from [0:inf);
-    parameter real e_sink      = 0.012;
-    parameter real w_sink      = 0.004   from (0:inf);
+    parameter real e_sink_lo   = 0.012;
+    parameter real e_sink_hi   = 0.080;
     parameter real t_boost     = 50e-9   from (0:inf);
+    parameter real t_detect    = 50e-9   from (0:inf);
+    parameter real v_corner    = 0.003   from (0:inf);
 
     // pass stage
     parameter real i_spec      = 2e-3    from (0:inf);
@@ -109,10 +111,9 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
     endfunction
 
     analog function real ramp;
-        input y, lo, hi;
+        input y, lo, hi, s;
         real y, lo, hi, s;
         begin
-            s = 0.1 * (hi - lo);
             ramp = s * (softplus((y - lo) / s) - softplus((y - hi) / s)) / (hi - lo);
         end
     endfunction
@@ -163,10 +164,10 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
 
         // boost, pull-up and sink decisions with their lag
         I(boost, VSS) <+ V(boost, VSS) - 1e6 * (i_fine * step(vid, e_fine, w_fine)
-                                               + i_coarse * ramp(vid, e_coarse_lo, e_coarse_hi))
+                                               + i_coarse * ramp(vid, e_coarse_lo, e_coarse_hi, 0.1 * (e_coarse_hi - e_coarse_lo)))
                          + ddt(t_boost * V(boost, VSS));
-        I(up, VSS)    <+ V(up, VSS) - step(-vid, e_up, w_up) + ddt(t_boost * V(up, VSS));
-        I(sink, VSS)  <+ V(sink, VSS) - step(-vid, e_sink, w_sink) + ddt(t_boost * V(sink, VSS));
+        I(up, VSS)    <+ V(up, VSS) - ramp(-vid, e_up_lo, e_up_hi, v_corner) + ddt(t_detect * V(up, VSS));
+        I(sink, VSS)  <+ V(sink, VSS) - ramp(-vid, e_sink_lo, e_sink_hi, v_corner) + ddt(t_detect * V(sink, VSS));
 
         // pair with its tail, linear range widening with current
         i_total = b * (i_tail + i_window * window + 1e-6 * V(boost, VSS));
@@ -216,6 +217,12 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
         I(VOUT, VSS) <+ vout / r_div;
         I(VIN, pg)   <+ (1.0 - V(eni, VSS)) * g_clamp * vsg;
         I(VOUT, VSS) <+ V(enb, VSS) * vout / r_dis;
-        I(pg, VSS)   <+ 1e-12 * V(pg, VSS);
+        // leak on every internal node, for a defined first Newton step
+        I(pg, VSS)    <+ 1e-9 * V(pg, VSS);
+        I(cz, VSS)    <+ 1e-9 * V(cz, VSS);
+        I(nbias, VSS) <+ 1e-9 * V(nbias, VSS);
+        I(enb, VSS)   <+ 1e-9 * V(enb, VSS);
+        I(eni, VSS)   <+ 1e-9 * V(eni, VSS);
+        I(lock, VSS)  <+ 1e-9 * V(lock, VSS);
     end
 endmodule

@@ -33,13 +33,13 @@ AMPLIFIER = {
     "e_coarse_lo":  0.050,
     "e_coarse_hi":  0.120,
     "i_up":         15e-6,
-    "e_up":         0.030,
-    "w_up":         0.005,
+    "e_up_lo":      0.040,
+    "e_up_hi":      0.110,
     "r_out":        3.5e6,
     "v_dm":         1.00,
 }
 
-SINK = {"i_sink": 400e-6, "e_sink": 0.030, "w_sink": 0.012}
+SINK = {"i_sink": 400e-6, "e_sink_lo": 0.015, "e_sink_hi": 0.100}
 
 #   name      value
 PASS = {
@@ -95,7 +95,7 @@ def test_step_and_ramp_end_points():
 
 def test_amplifier_sinks_when_vout_is_low():
     assert blocks.amplifier_current(0.1, 0.0, AMPLIFIER, PG_HELD, VIN) > 20e-6
-    assert blocks.amplifier_current(-0.05, 0.0, AMPLIFIER, PG_HELD, VIN) < -10e-6
+    assert blocks.amplifier_current(-0.12, 0.0, AMPLIFIER, PG_HELD, VIN) < -10e-6
 
 
 def test_pass_gm_is_the_slope_of_the_current():
@@ -228,8 +228,9 @@ def test_output_line():
 
 
 def test_pair_from_the_balance_slopes():
-    slope = lambda window: (blocks.amplifier_current(1e-6, window, AMPLIFIER, PG_HELD, VIN)
-                            - blocks.amplifier_current(-1e-6, window, AMPLIFIER, PG_HELD, VIN)) / 2e-6
+    pair = dict(AMPLIFIER, i_fine=0.0, i_coarse=0.0, i_up=0.0)
+    slope = lambda window: (blocks.amplifier_current(1e-6, window, pair, PG_HELD, VIN)
+                            - blocks.amplifier_current(-1e-6, window, pair, PG_HELD, VIN)) / 2e-6
     v_lin, i_mod = blocks.pair_parameters(slope(0.0), slope(1.0), 2.5e-6, 2.5e-6)
     assert v_lin == pytest.approx(AMPLIFIER["v_lin"], rel=0.01)
     assert i_mod == pytest.approx(AMPLIFIER["i_mod"], rel=0.05)
@@ -241,13 +242,13 @@ def test_amplifier_fit_recovers_the_known_curves():
     fit = fit_known(*amplifier_curves())
     found = fit.curves.parameters
     assert fit.curves.worst < 0.2e-6
-    assert fit.gm_off == pytest.approx(2.5e-6 / (0.075 * math.sqrt(1.125)), rel=0.01)
+    assert fit.gm_off == pytest.approx(blocks.balance_gm(AMPLIFIER, 0.0, PG_HELD, VIN), rel=0.01)
     for name in ("v_lin", "r_out"):
         assert found[name] == pytest.approx(AMPLIFIER[name], rel=0.02), name
     assert found["i_mod"] == pytest.approx(AMPLIFIER["i_mod"], rel=0.10)
     for name in ("i_fine", "i_coarse", "i_up"):
         assert found[name] == pytest.approx(AMPLIFIER[name], rel=0.05), name
-    for name in ("e_fine", "e_coarse_lo", "e_coarse_hi", "e_up", "w_fine", "w_up"):
+    for name in ("e_fine", "e_coarse_lo", "e_coarse_hi", "e_up_lo", "e_up_hi", "w_fine"):
         assert found[name] == pytest.approx(AMPLIFIER[name], abs=1.5e-3), name
     assert found["v_dm"] == pytest.approx(AMPLIFIER["v_dm"], abs=2e-3)
     assert set(found) == set(blocks.AMPLIFIER_NAMES)
@@ -291,8 +292,8 @@ def test_sink_fit():
     current = blocks.sink_current(vid, SINK) + noise(len(vid), 0.1e-6)
     fit = blocks.fit_sink(vid, current)
     assert fit.parameters["i_sink"] == pytest.approx(400e-6, rel=0.02)
-    assert fit.parameters["e_sink"] == pytest.approx(0.030, abs=5e-4)
-    assert fit.parameters["w_sink"] == pytest.approx(0.012, rel=0.05)
+    assert fit.parameters["e_sink_lo"] == pytest.approx(0.015, abs=1e-3)
+    assert fit.parameters["e_sink_hi"] == pytest.approx(0.100, rel=0.03)
 
 
 @pytest.mark.parametrize("case", ["sign", "mirrored", "nan", "empty"])
@@ -455,7 +456,7 @@ def test_decks_include_the_corner_and_one_thread(tmp_path):
         assert lines[1:3] == [f".include {env.header}", f".include {env.netlist}"]
         assert "set num_threads=1" in lines
         assert lines[-1] == ".end"
-    assert "dc vfb 0.8000 1.0500 0.001" in decks[2]
+    assert "dc vfb 0.8000 1.1500 0.001" in decks[2]
     assert "vsupply     vin      0        dc 1.8000" in decks[2]
 
 

@@ -18,7 +18,7 @@ VOUT_HELD          = 1.40
 I_BIAS             = 1.0e-6
 PG_BELOW_VIN       = 0.75
 PG_SWEEP           = (-0.20, 0.20, 0.01)      # V about the held PG level
-FB_SWEEP           = (-0.20, 0.05, 1e-3)      # V about VREF
+FB_SWEEP           = (-0.20, 0.15, 1e-3)      # V about VREF
 C_EA_FREQUENCY     = 100e3
 BOOST_START        = 1e-6
 BOOST_EDGE         = 100e-9
@@ -52,10 +52,10 @@ ZERO_CELSIUS       = 273.15
 RISE               = 1.0 - math.exp(-1.0)
 
 AMPLIFIER_NAMES = ("i_tail", "i_window", "v_lin", "i_mod", "i_fine", "e_fine", "w_fine", "i_coarse",
-                   "e_coarse_lo", "e_coarse_hi", "i_up", "e_up", "w_up", "r_out", "v_dm")
-SINK_NAMES      = ("i_sink", "e_sink", "w_sink")
+                   "e_coarse_lo", "e_coarse_hi", "i_up", "e_up_lo", "e_up_hi", "r_out", "v_dm")
+SINK_NAMES      = ("i_sink", "e_sink_lo", "e_sink_hi")
 PASS_NAMES      = ("i_spec", "v_th", "n_p", "lambda", "v_sat")
-PARAMETER_NAMES = ("ratio", "r_div", "v_nbias", "c_nbias", "t_window", *AMPLIFIER_NAMES, *SINK_NAMES, "t_boost", "c_ea",
+PARAMETER_NAMES = ("ratio", "r_div", "v_nbias", "c_nbias", "t_window", *AMPLIFIER_NAMES, *SINK_NAMES, "t_boost", "t_detect", "c_ea",
                    *PASS_NAMES, "c_pg", "c_cc", "k_rz", "g_clamp", "r_dis", "t_enb")
 
 
@@ -71,8 +71,8 @@ def step(x, edge, width):
     return 0.5 * (1.0 + np.tanh((x - edge) / width))
 
 
-def ramp(x, low, high):
-    soft = 0.1 * (high - low)
+def ramp(x, low, high, soft=None):
+    soft = 0.1 * (high - low) if soft is None else soft
     plus = lambda y: soft * np.logaddexp(0.0, y / soft)
     return (plus(x - low) - plus(x - high)) / (high - low)
 
@@ -86,12 +86,12 @@ def amplifier_current(vid, window, p, pg, vin):
     # sinking out of PG is positive
     total = amplifier_total(vid, window, p)
     v_lin_eff = p["v_lin"] * np.sqrt(1.0 + total / p["i_mod"])
-    return (total * np.tanh(vid / v_lin_eff) - p["i_up"] * step(-vid, p["e_up"], p["w_up"])
+    return (total * np.tanh(vid / v_lin_eff) - p["i_up"] * ramp(-vid, p["e_up_lo"], p["e_up_hi"], DETECTOR_CORNER)
             + (pg - (vin - p["v_dm"])) / p["r_out"])
 
 
 def sink_current(vid, p):
-    return p["i_sink"] * step(-vid, p["e_sink"], p["w_sink"])
+    return p["i_sink"] * ramp(-vid, p["e_sink_lo"], p["e_sink_hi"], DETECTOR_CORNER)
 
 
 def pass_current(vsg, vsd, p, ut):
@@ -243,20 +243,21 @@ BOOST_FIT = (
     ("gap_coarse",  0.0,     0.0,     0.2,     1.0),
     ("span",        0.06,    0.01,    1.0,     1.0),
     ("i_up",        20.0,    0.0,     500.0,   1e-6),
-    ("gap_up",      0.002,   0.0,     0.1,     1.0),
-    ("w_up",        0.003,   5e-4,    0.03,    1.0),
+    ("gap_up",      0.0,     0.0,     0.1,     1.0),
+    ("span_up",     0.05,    0.005,   1.0,     1.0),
 )
 
 #   name      initial   low     high    scale
 SINK_FIT = (
     ("i_sink",  500.0,   1.0,    1e5,    1e-6),
-    ("e_sink",  0.03,    0.0,    0.2,    1.0),
-    ("w_sink",  0.01,    5e-4,   0.2,    1.0),
+    ("e_sink",  0.01,    0.0,    0.2,    1.0),
+    ("span",    0.05,    0.005,  1.0,    1.0),
 )
 
 BALANCE_SPAN       = 5e-3     # V either side of balance for the slope
 LINEAR_DEVIATION   = 0.10     # of the balance line, edge of the linear region
 BALANCE_WEIGHT     = 200.0    # uA per unit error of the balance slope
+DETECTOR_CORNER    = 0.003    # V, soft corner of the pull-up and sink ramps
 
 
 class LineFit(NamedTuple):
@@ -356,15 +357,20 @@ def amplifier_parameters(boosts, fixed, region, line, vin, pg_held):
     below, above = region
     p = dict(fixed)
     p.update(i_fine=boosts["i_fine"], w_fine=boosts["w_fine"], i_coarse=boosts["i_coarse"],
-             i_up=boosts["i_up"], w_up=boosts["w_up"])
+             i_up=boosts["i_up"])
     p["e_fine"] = above + 2.0 * boosts["w_fine"] + boosts["gap_fine"]
     p["e_coarse_lo"] = above + 0.2 * boosts["span"] + boosts["gap_coarse"]
     p["e_coarse_hi"] = p["e_coarse_lo"] + boosts["span"]
-    p["e_up"] = below + 2.0 * boosts["w_up"] + boosts["gap_up"]
+    p["e_up_lo"] = below + boosts["gap_up"]
+    p["e_up_hi"] = p["e_up_lo"] + boosts["span_up"]
     p["r_out"] = 1.0 / line.slope
     balance = line.slope * pg_held + line.intercept
-    p["v_dm"] = vin - pg_held + p["r_out"] * (balance + p["i_up"] * step(0.0, p["e_up"], p["w_up"]))
+    p["v_dm"] = vin - pg_held + p["r_out"] * (balance + p["i_up"] * ramp(0.0, p["e_up_lo"], p["e_up_hi"], DETECTOR_CORNER))
     return {name: float(p[name]) for name in AMPLIFIER_NAMES}
+
+
+def balance_gm(p, window, pg, vin, delta=1e-4):
+    return (amplifier_current(delta, window, p, pg, vin) - amplifier_current(-delta, window, p, pg, vin)) / (2 * delta)
 
 
 def fit_amplifier(vid, current_off, current_on, pg, pg_current, vin, pg_held, i_tail, i_window):
@@ -396,9 +402,7 @@ def fit_amplifier(vid, current_off, current_on, pg, pg_current, vin, pg_held, i_
     parameters = lambda x: amplifier_parameters(unpack(BOOST_FIT, x), fixed, region, line, vin, pg_held)
     model = lambda x: np.concatenate([amplifier_current(vid, window, parameters(x), pg_held, vin)
                                       for window in (0.0, 1.0)]) * 1e6
-    slopes = lambda x: np.array([(amplifier_current(1e-4, window, parameters(x), pg_held, vin)
-                                  - amplifier_current(-1e-4, window, parameters(x), pg_held, vin)) / 2e-4
-                                 for window in (0.0, 1.0)])
+    slopes = lambda x: np.array([balance_gm(parameters(x), window, pg_held, vin) for window in (0.0, 1.0)])
     misfit = lambda x: np.concatenate([model(x) - measured, BALANCE_WEIGHT * (slopes(x) / balance - 1.0)])
     x = least_squares_fit(misfit, BOOST_FIT, "amplifier")
 
@@ -413,6 +417,11 @@ def fit_amplifier(vid, current_off, current_on, pg, pg_current, vin, pg_held, i_
     return AmplifierFit(curves, line, gm_off, gm_on, region)
 
 
+def sink_parameters(fitted):
+    return {"i_sink": fitted["i_sink"], "e_sink_lo": fitted["e_sink"],
+            "e_sink_hi": fitted["e_sink"] + fitted["span"]}
+
+
 def fit_sink(vid, current):
     vid = rising_scale("vid", vid)
     current = series("VOUT sink current", current, len(vid))
@@ -423,12 +432,13 @@ def fit_sink(vid, current):
                          "the sign convention is sinking positive")
 
     measured = current * 1e6
-    model = lambda x: sink_current(vid, unpack(SINK_FIT, x)) * 1e6
+    parameters = lambda x: sink_parameters(unpack(SINK_FIT, x))
+    model = lambda x: sink_current(vid, parameters(x)) * 1e6
     x = least_squares_fit(lambda x: model(x) - measured, SINK_FIT, "VOUT sink")
 
     residual = model(x) - measured
     worst = int(np.argmax(np.abs(residual)))
-    fit = CurveFit(unpack(SINK_FIT, x), float(np.sqrt(np.mean(residual ** 2))) * 1e-6,
+    fit = CurveFit(parameters(x), float(np.sqrt(np.mean(residual ** 2))) * 1e-6,
                    float(abs(residual[worst])) * 1e-6, float(vid[worst]), float(np.max(np.abs(measured))) * 1e-6)
     if fit.worst > SINK_WORST * fit.largest:
         raise BenchError(f"VOUT sink fit leaves {fit.worst * 1e6:.2f} uA at vid = {fit.worst_at * 1e3:.0f} mV, "
@@ -445,8 +455,8 @@ def boost_time(time, current, edge_start, edge):
     initial = float(np.interp(edge_start, time, current))
     final = float(current[-1])
     if final - initial < 1e-9:
-        raise BenchError(f"PG current moves from {initial * 1e6:.3g} to {final * 1e6:.3g} uA after FB falls, "
-                         f"it must rise (sinking positive)")
+        raise BenchError(f"PG current moves from {initial * 1e6:.3g} to {final * 1e6:.3g} uA after the FB step, "
+                         f"it must grow")
     crossed = crossing(time, current, initial + RISE * (final - initial), rising=True, after=edge_start)
     if crossed is None:
         raise BenchError("PG current never reaches 63% of its step")
@@ -632,6 +642,7 @@ def amplifier_deck(env, vin):
     low, high, increment = FB_SWEEP
     pg_low, pg_high, pg_increment = PG_SWEEP
     fall = f"pwl(0 {VREF:.4f} {BOOST_START:g} {VREF:.4f} {BOOST_START + BOOST_EDGE:g} {VREF - BOOST_STEP:.4f})"
+    rise = f"pwl(0 {VREF:.4f} {BOOST_START:g} {VREF:.4f} {BOOST_START + BOOST_EDGE:g} {VREF + BOOST_STEP:.4f})"
     return deck("VILMO block bench, error amplifier", env, [
         *bias_lines(vin),
         "",
@@ -646,6 +657,13 @@ def amplifier_deck(env, vin):
         f"vhold_on    pg_on    0        dc {pg:.4f}",
         f"vout_off    out_off  0        dc {VOUT_HELD:.4f}",
         f"vout_on     out_on   0        dc {VOUT_HELD:.4f}",
+        "",
+        "* overshoot detector, a copy of its own with FB stepping up",
+        f"vsupply_up  vin_up   0        dc {vin:.4f}",
+        f"vfb_up      fb_up    0        dc {VREF:.4f} {rise}",
+        "xea_up      vin_up   0  vref  fb_up  pg_up  out_up  nbias  0      vilmo_ea",
+        f"vhold_up    pg_up    0        dc {pg:.4f}",
+        f"vout_up     out_up   0        dc {VOUT_HELD:.4f}",
     ], [
         "op",
         "let supply_off = -i(vsupply_off)",
@@ -668,10 +686,11 @@ def amplifier_deck(env, vin):
         "let c_ea_current = imag(-i(vhold_off))",
         'echo "c_ea_current = $&c_ea_current"',
         "",
-        "save vhold_off#branch",
+        "save vhold_off#branch vhold_up#branch",
         f"tran 1n {BOOST_STOP:g} 0 1n",
         "let current_off = -i(vhold_off)",
-        "wrdata blocks_amplifier_boost.txt current_off",
+        "let current_up = i(vhold_up)",
+        "wrdata blocks_amplifier_boost.txt current_off current_up",
     ])
 
 
@@ -816,7 +835,7 @@ def measure_amplifier(env, vin):
     fb, current_off, current_on, sink = read_record(env.folder / records[0],
                                                    ("current_off", "current_on", "sink_current"))
     pg, pg_current = read_record(env.folder / records[1], ("current_off",))
-    time, boost = read_record(env.folder / records[2], ("current_off",))
+    time, boost, detect = read_record(env.folder / records[2], ("current_off", "current_up"))
 
     # FB rises through the sweep, vid falls
     vid = (VREF - fb)[::-1]
@@ -831,6 +850,7 @@ def measure_amplifier(env, vin):
     parameters = dict(p)
     parameters.update(sink_fit.parameters)
     parameters["t_boost"] = boost_time(time, boost, BOOST_START, BOOST_EDGE)
+    parameters["t_detect"] = boost_time(time, detect, BOOST_START, BOOST_EDGE)
     parameters["c_ea"] = capacitance(found["c_ea_current"], C_EA_FREQUENCY, "c_ea")
 
     # measured against fitted

@@ -88,8 +88,11 @@ def osdi_preloaded():
 def deck_text(env, title, device, lines, tran, record, vectors):
     fixture = BENCHES / "fixture.spice"
     if device == "model":
+        # The first plain Newton step of the model's operating point can meet a
+        # singular matrix, so it starts from gmin stepping.
         body = [f".include {env.folder / 'vilmo_model.lib'}",
                 f".include {fixture}",
+                ".options noopiter",
                 "nvilmo    vin        0   en  vref  ibias  vout  vilmo_model"]
         load_osdi = [] if osdi_preloaded() else [f"pre_osdi {OSDI}"]
     else:
@@ -169,6 +172,7 @@ def bench():
 
     # parameters from the block benches
     parameters, checks = blocks.measure(env, vdd, temp)
+    parameters["v_corner"] = blocks.DETECTOR_CORNER
     (env.folder / "vilmo_model.lib").write_text(model_card(parameters, model_parameters()))
     print("Block fits")
     for line in checks:

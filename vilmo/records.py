@@ -207,6 +207,9 @@ def deck(name, header, card, cycles, times, first):
              # wake-up and the wake times came out 10% short. At 1e-4 they agree
              # with a 10 ns maximum step within 0.2%, at a tenth of its run time.
              f".options reltol={RELTOL:g}",
+             # The first plain Newton step of the model's operating point can
+             # meet a singular matrix, so it starts from gmin stepping.
+             ".options noopiter",
              *_pwl("vendrive  enb_drive  0", enable_points(times)),
              *_pwl("vload_set load_set   0", load_points(cycles, times)),
              ".control",
