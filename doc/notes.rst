@@ -316,3 +316,17 @@ singular matrix at PG and ENB, and ngspice recovered by gmin stepping. Which
 card hit it changed with the last digits of the parameters, so the model decks
 now start the operating point from gmin stepping (.options noopiter), and every
 internal node of the model has a leak of 1 nS.
+
+29 Model Record Stopped on a Short Sleep
+----------------------------------------
+
+The first records at slow_cold stopped with a time step too small in the
+first deck, where a sleep of 0.12 us was followed by a wake-up at 3.4 mA. The
+clamp had pulled PG up during the sleep, and with the pass device off the
+model's plate conductance (gm_p/k_rz) was zero, so the inner plate rode
+0.7 V above VOUT. As PG came down again, gm_p and the plate conductance rose
+together and the plate snapped to VOUT faster than the solver could follow.
+In the transistors Mz still conducts on the floor current of its diode, about
+15.7 kOhm at slow_cold with the pass device off (pass stage AC bench). The
+model now has that floor, and the 1,000 cycles at slow_cold run with no
+failure.

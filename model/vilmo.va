@@ -72,6 +72,7 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
     parameter real c_pg        = 5e-12   from [0:inf);
     parameter real c_cc        = 40.5e-12 from (0:inf);
     parameter real k_rz        = 1.6     from (0:inf);
+    parameter real g_plate_off = 50e-6   from [0:inf);
     parameter real v_mz_on     = 0.5     from [0:inf);
     parameter real beta_bypass = 0.02    from [0:inf);
     parameter real v_bypass    = 0.65    from [0:inf);
@@ -203,9 +204,10 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
         I(VIN, pg)   <+ c_pg * ddt(V(VIN, pg));
 
         // Miller capacitor and nulling resistance
-        // Rz tracks 1/gm_p once VOUT can bias Mz. Below that the wake bypass ties the plate.
+        // Rz tracks 1/gm_p once VOUT can bias Mz, and rests on the floor current of
+        // its diode while the pass device is off. Below that the wake bypass ties the plate.
         I(pg, cz) <+ c_cc * ddt(V(pg, cz));
-        g_plate = gm_pass / k_rz * step(vout, v_mz_on, 0.05)
+        g_plate = (gm_pass / k_rz + g_plate_off) * step(vout, v_mz_on, 0.05)
                   + beta_bypass * 0.03 * softplus((vsd - v_bypass) / 0.03)
                   + 1e-9;
         I(cz, VOUT) <+ g_plate * V(cz, VOUT);

@@ -56,7 +56,7 @@ AMPLIFIER_NAMES = ("i_tail", "i_window", "v_lin", "i_mod", "i_fine", "e_fine", "
 SINK_NAMES      = ("i_sink", "e_sink_lo", "e_sink_hi")
 PASS_NAMES      = ("i_spec", "v_th", "n_p", "lambda", "v_sat")
 PARAMETER_NAMES = ("ratio", "r_div", "v_nbias", "c_nbias", "t_window", *AMPLIFIER_NAMES, *SINK_NAMES, "t_boost", "t_detect", "c_ea",
-                   *PASS_NAMES, "c_pg", "c_cc", "k_rz", "g_clamp", "r_dis", "t_enb")
+                   *PASS_NAMES, "c_pg", "c_cc", "k_rz", "g_plate_off", "g_clamp", "r_dis", "t_enb")
 
 
 # ---------------------------------------------------------------------------
@@ -733,6 +733,15 @@ def pass_ac_deck(env, vin, levels):
                     f"let rz_{k} = real(v(xpass.cz) - v(vout))",
                     f'echo "rz_{k} = $&rz_{k}"',
                     "alter iplate acmag = 0"]
+
+    # Rz with the pass device off, where Mz rests on the floor current of its diode
+    control += [f"alter vhold_pg dc = {vin:.6f}",
+                "op",
+                "alter iplate acmag = 1",
+                f"ac lin 1 {PLATE_FREQUENCY:g} {PLATE_FREQUENCY:g}",
+                "let rz_off = real(v(xpass.cz) - v(vout))",
+                'echo "rz_off = $&rz_off"',
+                "alter iplate acmag = 0"]
     return deck("VILMO block bench, pass stage AC", env, [
         *bias_lines(vin),
         "venb        enb      0        dc 0",
@@ -907,7 +916,7 @@ def measure_pass(env, vin, ut):
     # capacitances and Rz at the held PG levels
     names = [f"{name}_{k}" for k in range(len(GM_LOADS)) for name in ("current", "pg", "bridge", "rz")]
     found = simulate(env, "blocks_pass_ac", pass_ac_deck(env, vin, [vin - level for level in levels]),
-                     values=names)
+                     values=[*names, "rz_off"])
     for k, load in enumerate(GM_LOADS):
         if abs(found[f"current_{k}"] / load - 1.0) > LEVEL_ERROR:
             raise BenchError(f"held PG gives {found[f'current_{k}'] * 1e3:.4g} mA, not {load * 1e3:g} mA")
@@ -924,8 +933,10 @@ def measure_pass(env, vin, ut):
     for load, resistance, product in zip(GM_LOADS, rz, products):
         lines.append(f"Rz gm_p at {load * 1e3:g} mA: Rz {resistance:.1f} Ohm, product {product:.3f}, "
                      f"k_rz {k_rz:.3f} ({percent(k_rz, product):+.1f}%)")
+    rz_off = number("Rz with the pass device off", found["rz_off"])
+    lines.append(f"Rz with the pass device off: {rz_off / 1e3:.1f} kOhm")
     parameters = dict(p)
-    parameters.update(c_pg=c_pg, c_cc=c_cc, k_rz=k_rz)
+    parameters.update(c_pg=c_pg, c_cc=c_cc, k_rz=k_rz, g_plate_off=1.0 / rz_off)
     return parameters, lines
 
 
