@@ -330,3 +330,17 @@ In the transistors Mz still conducts on the floor current of its diode, about
 15.7 kOhm at slow_cold with the pass device off (pass stage AC bench). The
 model now has that floor, and the 1,000 cycles at slow_cold run with no
 failure.
+
+30 Planted Fault Stopping the Model Bench
+-----------------------------------------
+
+In the first whole run with the bias diode fault (ten times too wide), the
+model bench stopped at every corner, because the fit of the amplifier left
+0.74 uA at 150 mV above target against its bound of 0.66 uA, so model_wake
+gave no figure and the fault counted as not caught. The detector's currents
+bend over gradually towards their top, which a ramp with the same 3 mV corner
+at both ends could not follow. The top corner of the detector ramps is now a
+fifth of the ramp. The faulty amplifier then fits within 0.22 uA, and the
+model's wake-up under the fault takes 15.8 us at tt, 13.8 us at slow_cold and
+16.1 us at fast_hot, against 2.50, 2.30 and 2.80 us without it (model bench,
+signoff sim). The healthy fit also improved, from 0.87 to 0.49 uA RMS at tt.

@@ -112,10 +112,10 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
     endfunction
 
     analog function real ramp;
-        input y, lo, hi, s;
-        real y, lo, hi, s;
+        input y, lo, hi, s_lo, s_hi;
+        real y, lo, hi, s_lo, s_hi;
         begin
-            ramp = s * (softplus((y - lo) / s) - softplus((y - hi) / s)) / (hi - lo);
+            ramp = (s_lo * softplus((y - lo) / s_lo) - s_hi * softplus((y - hi) / s_hi)) / (hi - lo);
         end
     endfunction
 
@@ -165,10 +165,11 @@ module vilmo_va(VIN, VSS, EN, VREF, IBIAS, VOUT);
 
         // boost, pull-up and sink decisions with their lag
         I(boost, VSS) <+ V(boost, VSS) - 1e6 * (i_fine * step(vid, e_fine, w_fine)
-                                               + i_coarse * ramp(vid, e_coarse_lo, e_coarse_hi, 0.1 * (e_coarse_hi - e_coarse_lo)))
+                                               + i_coarse * ramp(vid, e_coarse_lo, e_coarse_hi, 0.1 * (e_coarse_hi - e_coarse_lo),
+                                                                        0.1 * (e_coarse_hi - e_coarse_lo)))
                          + ddt(t_boost * V(boost, VSS));
-        I(up, VSS)    <+ V(up, VSS) - ramp(-vid, e_up_lo, e_up_hi, v_corner) + ddt(t_detect * V(up, VSS));
-        I(sink, VSS)  <+ V(sink, VSS) - ramp(-vid, e_sink_lo, e_sink_hi, v_corner) + ddt(t_detect * V(sink, VSS));
+        I(up, VSS)    <+ V(up, VSS) - ramp(-vid, e_up_lo, e_up_hi, v_corner, 0.2 * (e_up_hi - e_up_lo)) + ddt(t_detect * V(up, VSS));
+        I(sink, VSS)  <+ V(sink, VSS) - ramp(-vid, e_sink_lo, e_sink_hi, v_corner, 0.2 * (e_sink_hi - e_sink_lo)) + ddt(t_detect * V(sink, VSS));
 
         // pair with its tail, linear range widening with current
         i_total = b * (i_tail + i_window * window + 1e-6 * V(boost, VSS));

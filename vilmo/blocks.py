@@ -71,10 +71,12 @@ def step(x, edge, width):
     return 0.5 * (1.0 + np.tanh((x - edge) / width))
 
 
-def ramp(x, low, high, soft=None):
-    soft = 0.1 * (high - low) if soft is None else soft
-    plus = lambda y: soft * np.logaddexp(0.0, y / soft)
-    return (plus(x - low) - plus(x - high)) / (high - low)
+def ramp(x, low, high, corner=None):
+    # A sharp lower corner, where given, and a top corner softened by a fifth of the ramp
+    soft_low = 0.1 * (high - low) if corner is None else corner
+    soft_high = 0.1 * (high - low) if corner is None else 0.2 * (high - low)
+    plus = lambda y, soft: soft * np.logaddexp(0.0, y / soft)
+    return (plus(x - low, soft_low) - plus(x - high, soft_high)) / (high - low)
 
 
 def amplifier_total(vid, window, p):
