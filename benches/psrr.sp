@@ -29,5 +29,11 @@ ac dec 10 100 100k
 let rejection = db(v(vin) / v(vout))
 meas ac psrr_1k_db  find rejection at=1k
 meas ac psrr_10k_db find rejection at=10k
+
+* record, rejection in dB against frequency
+let rejection_db = rejection
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection_db
 .endc
 .end

@@ -15,11 +15,12 @@ xdut      vin        0   en  vref  ibias  vout  vilmo
 * tail on, which moves VOUT. Tie TC to VIN, as it is long after a wake-up.
 rtimer    vin        xdut.xbias.tc  1meg
 
-* With the default abstol of 1 pA the sweep points fail Newton at some corners
-* and temperatures (ss at 27 C, ff at -20 C) and fall back to gmin and source
-* stepping or to a transient operating point up to 0.4 mV off. 0.1 nA is far
-* below every bias current and moves VOUT by under 0.01 mV.
-.options  abstol=1e-10
+* Without a shunt, Newton fails at every point of the sweep at ss (-20 and
+* 27 C), and about a quarter of the points fall back to a transient operating
+* point up to 0.5 mV off. A 10 GOhm shunt on every node restores convergence
+* there and raises the load regulation by 0.015 to 0.03 mV. At ff and -20 C
+* the points still need gmin stepping, which takes about a minute.
+.options  rshunt=1e10
 
 * EN held high
 vendrive  enb_drive  0   dc 0
@@ -42,7 +43,7 @@ if nboost_op > 0.1
 end
 
 * load sweep, 1 V per ampere on load_set
-dc vload_set 0.1m 5m 0.05m
+dc vload_set 0.1m 5m 0.1m
 let load = i(vload_sense)
 let vout = v(vout)
 let last = length(vout) - 1
