@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import tomllib
 
-from vilmo.measure import MeasurementError, enable_time, read_columns
+from vilmo.measure import MeasurementError, enable_time, load_edges, read_columns
 
 plt.switch_backend("Agg")
 
@@ -259,20 +259,31 @@ def model_figure(spec, corner_table, path, run_label):
     folder = spec / "model"
     if not folder.is_dir():
         raise PlotError(f"{folder}: no such bench folder")
-    figure, axes = _new()
-    axis = axes[0][0]
+    figure, axes = _new(1, 2, sharey=True)
     for colour, corner in zip(COLOURS, corner_table):
         transistor = read_columns(folder / corner / "step_transistors.txt", ["time", "vout", "iload"])
         model = read_columns(folder / corner / "step_model.txt", ["time", "vout", "iload"])
-        axis.plot(transistor["time"] * 1e6, transistor["vout"], color=colour, linewidth=1.0,
-                  label=f"{corner}, transistors")
-        axis.plot(model["time"] * 1e6, model["vout"], "--", color=colour, linewidth=1.0, label=f"{corner}, model")
-    axis.set_xlabel("time (us)", fontsize=8)
-    axis.set_ylabel("VOUT (V)", fontsize=8)
-    axis.legend(fontsize=6.5, ncol=2)
+
+        # the last rising and falling edges, well after the boost window
+        edges = load_edges(transistor["time"], transistor["iload"])
+        picked = [next((edge for edge in reversed(edges) if edge.rising == rising), None) for rising in (True, False)]
+        if None in picked:
+            raise PlotError(f"{folder / corner}: the record needs a rising and a falling load edge")
+        for axis, edge in zip(axes[0], picked):
+            for columns, style, device in ((transistor, "-", "transistors"), (model, "--", "model")):
+                shown = (columns["time"] > edge.start - 0.2e-6) & (columns["time"] < edge.start + 2e-6)
+                axis.plot((columns["time"][shown] - edge.start) * 1e6, columns["vout"][shown], style,
+                          color=colour, linewidth=1.0, label=f"{corner}, {device}")
+    axes[0][0].set_title("0.1 to 5 mA", fontsize=9)
+    axes[0][1].set_title("5 to 0.1 mA", fontsize=9)
+    for axis in axes[0]:
+        axis.set_xlabel("time from the load edge (us)", fontsize=8)
+    axes[0][0].set_ylabel("VOUT (V)", fontsize=8)
+    axes[0][1].legend(fontsize=6.5, ncol=1)
     _save(figure, path, run_label)
-    return ("The same load step on the behavioural model (dashed) and on the transistors (solid) at "
-                  f"{_listing(corner_table)}. Model bench, model and extracted core, run folder {run_label}.")
+    return ("The last load steps of the step bench, 100 ns edges, on the behavioural model (dashed) and on "
+            f"the transistors (solid) at {_listing(corner_table)}. Model bench, model and extracted core, "
+            f"run folder {run_label}.")
 
 
 FIGURES = [

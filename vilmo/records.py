@@ -485,6 +485,12 @@ def run(header, card, corner, cycles, seed, folder, chunk=CHUNK_CYCLES):
     return outcome
 
 
+def _shown(path):
+    # paths inside the project are given from its root
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def card_origin(card):
     if card is None:
         return "default parameters of model/vilmo.va"
@@ -522,7 +528,7 @@ def _value(number, digits=4):
 def corner_section(index, results):
     figures = results["figures"]
     rows = [("Supply, temperature", f"{results['vdd']} V, {results['temperature']} C"),
-            ("Model card", results["card"] or "none, default parameters"),
+            ("Model card", _shown(results["card"]) if results["card"] else "none, default parameters"),
             ("Seed", str(results["seed"])),
             ("Cycles, failed", f"{results['cycles']}, {results['failed_cycles']}"),
             ("Load edges judged", str(figures["edges"])),
