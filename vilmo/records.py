@@ -565,7 +565,7 @@ def document(folders, run_text):
         except (OSError, ValueError) as error:
             missing.append((str(folder), f"no results ({error})"))
 
-    origins = sorted({corner["card_origin"] for corner in corners})
+    origins = sorted({corner["card_origin"].rstrip(".") for corner in corners})
     lines = ["# VILMO Duty-Cycle Records", "",
              "These figures come from the Verilog-A model of the regulator (model/vilmo.va) in ngspice, "
              "not from transistors. The model card of each corner is named in its table, and its origin "
