@@ -261,7 +261,7 @@ def _markdown_table(table):
 
 def introduction(run_label, config_path, verdict, revision):
     return (f"The figures come from the run of ``signoff run {config_path}`` in {run_label}, which ended "
-            f"SIGNOFF {verdict}, and the table was written on {revision}. Min and Max are taken over the corners "
+            f"SIGNOFF {verdict}, and the run was made on {revision}. Min and Max are taken over the corners "
             "and parameters of each row, with each set of mismatch samples counted as its worst sample, and Typ is "
             "the tt corner without parameters. The amplifier and the pass stage are simulated from their "
             "extracted layout and the other blocks from their schematic (extracted core), except on the model "
@@ -310,11 +310,12 @@ def main(argv=None):
     parser.add_argument("--config", default=str(DEFAULT_CONFIG), help=f"configuration, default {DEFAULT_CONFIG}")
     parser.add_argument("--output", default=str(DEFAULT_OUTPUT), help=f"RST file, default {DEFAULT_OUTPUT}")
     parser.add_argument("--markdown", action="store_true", help="print a Markdown table instead of writing the file")
+    parser.add_argument("--commit", help="commit that the run was made on, default the checked-out one")
     arguments = parser.parse_args(argv)
 
     try:
         verdict, specification, project = build(arguments.run, arguments.config, Path.cwd())
-        revision = commit(Path.cwd())
+        revision = f"commit {arguments.commit}" if arguments.commit else commit(Path.cwd())
     except CharacteristicsError as error:
         print(f"vilmo.characteristics: error: {error}", file=sys.stderr)
         return 1
