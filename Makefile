@@ -83,21 +83,7 @@ records: venv extracted model
 	  status=$$?; cp build/records.md doc/records.md; exit $$status
 
 pending:
-	@echo "signoff/# long duty-cycle records on the model fitted at each corner, outside CI,
-# recorded in doc/records.md with their failures
-RECORD_CORNERS := tt slow_cold fast_hot
-
-records: venv extracted model
-	-@for corner in $(RECORD_CORNERS); do \
-	  signoff sim signoff/vilmo.toml model --corner $$corner --out build/records/model_$$corner; \
-	  run=build/records/model_$$corner/spec/model/$$corner; \
-	  $(PYTHON) -m vilmo.records run --header $$run/header.spice --card $$run/vilmo_model.lib \
-	    --corner $$corner --cycles 1000 --seed 1 --folder build/records/$$corner; done
-	@$(PYTHON) -m vilmo.records report $(addprefix build/records/,$(RECORD_CORNERS)) \
-	  --run "make records on commit $$(git rev-parse --short HEAD)" > build/records.md; \
-	  status=$$?; cp build/records.md doc/records.md; exit $$status
-
-pending:"; cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending
 
 check: test signoff pending
 

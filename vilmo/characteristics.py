@@ -16,6 +16,9 @@ from typing import NamedTuple
 
 import tomllib
 
+from vilmo.crossings import margin
+from vilmo.plots import folder_label
+
 ROOT            = Path(__file__).resolve().parent.parent
 DEFAULT_RUN     = Path("build/signoff/vilmo")
 DEFAULT_CONFIG  = Path("signoff/vilmo.toml")
@@ -127,18 +130,9 @@ def _number(value):
     return f"{value:#.4g}".rstrip(".")
 
 
-def _margin(row, value):
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins) if margins else 0.0
-
-
 def worst(row, values):
     """The value with the least margin to the row's limits."""
-    return min(values, key=lambda value: _margin(row, value))
+    return min(values, key=lambda value: margin(row, value))
 
 
 def summarise(row, entries):
@@ -295,14 +289,6 @@ def markdown(run_label, config_path, verdict, revision, specification, project):
     return "\n".join(text) + "\n"
 
 
-def _label(folder):
-    folder = Path(folder)
-    try:
-        return str(folder.resolve().relative_to(Path.cwd().resolve()))
-    except ValueError:
-        return str(folder.resolve())
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vilmo.characteristics",
                                      description="Electrical characteristics table from a sign-off run folder.")
@@ -320,7 +306,7 @@ def main(argv=None):
         print(f"vilmo.characteristics: error: {error}", file=sys.stderr)
         return 1
 
-    label = _label(arguments.run)
+    label = folder_label(arguments.run)
     if arguments.markdown:
         sys.stdout.write(markdown(label, arguments.config, verdict, revision, specification, project))
     else:

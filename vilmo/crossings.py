@@ -35,7 +35,7 @@ def _limit(row):
     return ", ".join(bounds) + (f" {row['unit']}" if "unit" in row else "")
 
 
-def _margin(row, value):
+def margin(row, value):
     """Distance inside the nearer bound, negative outside."""
     margins = []
     if "min" in row:
@@ -46,7 +46,7 @@ def _margin(row, value):
 
 
 def _fails(row, value):
-    return _margin(row, value) < 0
+    return margin(row, value) < 0
 
 
 def table(folder, log):
@@ -67,7 +67,7 @@ def table(folder, log):
             value = float(record["value"])
             key = (row["name"], corner)
             previous = worst.get(key)
-            if previous is None or _margin(row, value) < _margin(row, previous):
+            if previous is None or margin(row, value) < margin(row, previous):
                 worst[key] = value
 
     lines = Path(log).read_text().splitlines() if Path(log).is_file() else []

@@ -324,7 +324,7 @@ def captions(made, missing, output, run_label):
 # Command line
 # ---------------------------------------------------------------------------
 
-def _label(folder):
+def folder_label(folder):
     folder = Path(folder)
     try:
         return str(folder.resolve().relative_to(Path.cwd().resolve()))
@@ -338,7 +338,7 @@ def draw(run_folder, output):
     if not spec.is_dir():
         raise PlotError(f"{spec}: no such folder, is {run_folder} a sign-off run folder?")
     output.mkdir(parents=True, exist_ok=True)
-    run_label = _label(run_folder)
+    run_label = folder_label(run_folder)
     corner_table = corners()
 
     made, missing = [], []
