@@ -344,3 +344,15 @@ fifth of the ramp. The faulty amplifier then fits within 0.22 uA, and the
 model's wake-up under the fault takes 15.8 us at tt, 13.8 us at slow_cold and
 16.1 us at fast_hot, against 2.50, 2.30 and 2.80 us without it (model bench,
 signoff sim). The healthy fit also improved, from 0.87 to 0.49 uA RMS at tt.
+
+31 Load Regulation Sweep Falling Back to a Transient Operating Point
+--------------------------------------------------------------------
+
+The first DC sweep of the load on the extracted core failed Newton at every
+point at slow_cold (-20 and 27 C), and about a quarter of the points fell back
+to a transient operating point up to 0.5 mV off. A larger abstol did not cure
+it. The floating nets of the extracted pass stage leave the matrix badly
+conditioned, so the regulation bench puts 10 GOhm from every node to ground
+(.options rshunt), which moves the figure by 0.015 to 0.03 mV. The run of
+13dce08 still notes a transient fallback on this bench, as on the psrr, rzgm
+and loop benches.

@@ -178,14 +178,19 @@ def divider_parameters(vout, fb, current):
     return {"ratio": fb / vout, "r_div": vout / current}
 
 
+def enable_edge(time, enable, vin):
+    edge = crossing(time, enable, 0.5 * vin, rising=True)
+    if edge is None or enable[0] > 0.5 * vin:
+        raise BenchError("EN never rises through VIN/2")
+    return edge
+
+
 def bias_charge(time, enable, nbias, vin, current):
     """NBIAS load as the 1 uA input sees it, from the time NBIAS takes to reach 90%."""
     time = rising_scale("time", time)
     enable = series("EN", enable, len(time))
     nbias = series("NBIAS", nbias, len(time))
-    edge = crossing(time, enable, 0.5 * vin, rising=True)
-    if edge is None or enable[0] > 0.5 * vin:
-        raise BenchError("EN never rises through VIN/2")
+    edge = enable_edge(time, enable, vin)
     final = float(nbias[-1])
     if final < 0.1:
         raise BenchError(f"NBIAS reaches only {final * 1e3:.0f} mV after EN rises")
@@ -199,9 +204,7 @@ def window_time(time, enable, nboost, vin):
     time = rising_scale("time", time)
     enable = series("EN", enable, len(time))
     nboost = series("NBOOST", nboost, len(time))
-    edge = crossing(time, enable, 0.5 * vin, rising=True)
-    if edge is None or enable[0] > 0.5 * vin:
-        raise BenchError("EN never rises through VIN/2")
+    edge = enable_edge(time, enable, vin)
     on_level = float(np.max(nboost[time > edge]))
     if on_level < 0.1:
         raise BenchError(f"NBOOST reaches only {on_level * 1e3:.0f} mV after EN rises")

@@ -16,7 +16,7 @@ from typing import NamedTuple
 
 import tomllib
 
-from vilmo.crossings import margin
+from vilmo.crossings import limit_text, margin
 from vilmo.plots import folder_label
 
 ROOT            = Path(__file__).resolve().parent.parent
@@ -148,15 +148,6 @@ def summarise(row, entries):
     values = [value for _, value in plain] + [worst(row, samples) for samples in groups.values()]
     typical = [value for where, value in plain if where == "tt"]
     return min(values), (typical[0] if len(typical) == 1 else None), max(values)
-
-
-def limit_text(row):
-    bounds = []
-    if "min" in row:
-        bounds.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        bounds.append(f"≤ {row['max']:g}")
-    return ", ".join(bounds)
 
 
 def conditions_text(row, corners):

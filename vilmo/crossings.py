@@ -26,13 +26,17 @@ def _commit():
     return f"commit {head}" + (" with local changes" if dirty else "")
 
 
-def _limit(row):
+def limit_text(row):
     bounds = []
     if "min" in row:
         bounds.append(f"≥ {row['min']:g}")
     if "max" in row:
         bounds.append(f"≤ {row['max']:g}")
-    return ", ".join(bounds) + (f" {row['unit']}" if "unit" in row else "")
+    return ", ".join(bounds)
+
+
+def _limit(row):
+    return limit_text(row) + (f" {row['unit']}" if "unit" in row else "")
 
 
 def margin(row, value):
