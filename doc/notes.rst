@@ -354,5 +354,5 @@ to a transient operating point up to 0.5 mV off. A larger abstol did not cure
 it. The floating nets of the extracted pass stage leave the matrix badly
 conditioned, so the regulation bench puts 10 GOhm from every node to ground
 (.options rshunt), which moves the figure by 0.015 to 0.03 mV. The run of
-13dce08 still notes a transient fallback on this bench, as on the psrr, rzgm
-and loop benches.
+13dce08 notes no transient fallback on this bench, while it still does on the
+psrr, rzgm and loop benches.
