@@ -61,7 +61,7 @@ bload        load         0
 +            i = v(load_set) * tanh(v(load) / 0.05)
 
 .control
-save vin xdut.eni
+save vin xdut.eni vsense#branch vload_sense#branch
 tran 10n 246u 0 50n
 
 * VIN where the internal enable crosses half of VIN, up and down
@@ -69,5 +69,11 @@ meas tran lockout_rise_v find v(vin) when v(xdut.eni)=0.84 rise=1
 meas tran lockout_fall_v find v(vin) when v(xdut.eni)=0.84 fall=1
 let hysteresis = 1000 * (lockout_rise_v - lockout_fall_v)
 echo "lockout_hysteresis_mv = $&hysteresis"
+
+* supply current while locked out, VIN from 1.65 to 1.66 V on the way up
+meas tran locked_supply avg i(vsense)      from=36u to=46u
+meas tran locked_load   avg i(vload_sense) from=36u to=46u
+let locked = 1e6 * (locked_supply - locked_load)
+echo "locked_current_ua = $&locked"
 .endc
 .end

@@ -14,7 +14,7 @@ VILMO loop gain by injection at FB
 .param iload=5m
 
 * blocks connected as in the vilmo top level, with vinject in the FB wire
-xea       vin  0  vref  fb     pg     vout   nbias  nboost  vilmo_ea
+xea       vin  0  vref  fb     pg     vout   nbias  nboost  enib  vilmo_ea
 xpass     vin  0  pg    vout   nbias  enb            vilmo_pass
 xdiv      vout fb_div   0                            vilmo_divider
 xbias     vin  0  ibias en     enib   nbias  nboost  vilmo_bias

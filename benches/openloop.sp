@@ -8,7 +8,7 @@ VILMO open loop from the amplifier input to VOUT
 .param iload=5m
 
 * blocks connected as in the vilmo top level, with every FB gate on FBIN
-xea       vin  0  vref  fbin   pg     vout   nbias  nboost  vilmo_ea
+xea       vin  0  vref  fbin   pg     vout   nbias  nboost  enib  vilmo_ea
 xpass     vin  0  pg    vout   nbias  enb                   vilmo_pass
 xdiv      vout fb 0                                         vilmo_divider
 xbias     vin  0  ibias en     enib   nbias  nboost         vilmo_bias
@@ -31,6 +31,11 @@ vdrive    drive      0       dc 0  ac 1
 * the extracted core), and 0.60 V was the one guess of 0.55, 0.60 and 0.65 V
 * that regulated at every load and corner on both.
 .nodeset  v(vout)=1.40  v(fb)=1.00  v(pg)=0.60
+* The steering stages start off, as they are at balance.
+.nodeset  v(xea.fbg)=0  v(xea.cbg)=0  v(xea.ubg)=0  v(xea.upd)={vdd}  v(xbias.tc)={vdd}  v(xbias.tcb)=0
+
+* Long after the wake-up the timer has latched, as in the loop bench.
+rtimer    vin        xbias.tc  1meg
 
 * EN held high
 vendrive  enb_drive  0   dc 0

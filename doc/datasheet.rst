@@ -26,12 +26,16 @@ through Cc, and the pass device answers almost as a diode before the loop
 corrects the error at its own crossover.
 
 Large events are handled by steering stages that are off near balance, so they
-leave the loop gain alone. A coarse boost (from 10% to 4% below target) and a
-fine boost (from about 1% below) add tail current while VOUT is low. An
-overshoot detector (from about 1% above target) adds tail current, pulls PG up
-directly and sinks current from VOUT. During a wake-up a timer adds a window
-tail for about 10 us. A VIN lockout holds the regulator in its EN-low state
-until VIN passes about 1.686 V.
+leave the loop gain alone. One weak-inversion steering pair drives a fine
+boost (from about 1.2% below target) and a coarse boost (from about 3.5%
+below) through two threshold sinks, and both add tail current while VOUT is
+low. An overshoot detector (from about 1.2% above target) adds tail current,
+pulls PG up through a path bounded at about 5 uA and sinks current from VOUT.
+The fine boost holds the detector off. Every knee stays at least 0.3% of VOUT
+from balance at 3 sigma of mismatch. During a wake-up a timer adds a window
+tail for about 10 us, and at its end the boost mirror is cut and the timer
+latched. A VIN lockout holds the regulator in its EN-low state until VIN
+passes about 1.686 V, and holds both boosts off meanwhile.
 
 The blocks are connected as in the following diagram.
 
@@ -163,10 +167,10 @@ detector act only while VOUT is more than about 1% from its target.
 When EN rises through VIN/2, the internal enable releases the PG clamp, the
 plate hold and the discharge switch, and the bias input turns on. The amplifier
 then pulls PG down from VIN, driven by its tail, the window tail and both
-boosts, which together sink about 29 uA from PG at 10% below target and 62 uA
-at 20% below (extracted core, tt). VOUT ramps at about 1.6 V/us. The coarse
-boost fades from 10% to 4% below target and the fine boost near 1% below, so
-little ramp current is left when VOUT arrives. The overshoot detector ends any
+boosts, which together add about 26 to 44 uA to the tail at 10% below target
+over the corners (schematic sweep of FB). The coarse boost ends about 3.5%
+below target and the fine boost about 1.2% below, so little ramp current is
+left when VOUT arrives. The overshoot detector ends any
 overshoot by pulling PG up and sinking current from VOUT. While VOUT is still
 too low for Mz to conduct, a wake bypass ties the inner plate of Cc to VOUT.
 
@@ -176,7 +180,9 @@ too low for Mz to conduct, a wake bypass ties the inner plate of Cc to VOUT.
 A timer of about 75 nA into 1.4 pF starts once the lockout has released. While
 it runs, the window tail adds 2.5 uA to the amplifier tail, which doubles the
 crossover near balance. The window ends about 10 us after the internal enable.
-A load step inside the window recovers as it does outside.
+An inverter on the timer node then cuts the boost mirror, so its 2 uA is no
+longer drawn, and a weak keeper latches the timer until the next sleep. A load
+step inside the window recovers as it does outside.
 
 5.4 Sleep
 ~~~~~~~~~
@@ -202,8 +208,8 @@ The lockout compares a res_high_po divider of VIN with VREF. Below its rising
 threshold of about 1.686 V the regulator stays in its EN-low state whatever EN
 is, so a supply ramp with EN tied high becomes an ordinary wake-up. VIN must
 fall about 10 mV below the rising threshold before the lockout returns. While
-VIN is below the threshold with EN high, the boosts pull PG against its clamp
-and draw supply current while the pass device stays off (section 8).
+VIN is below the threshold with EN high, the internal complement of the enable
+holds both boosts off, and the supply current is that of row locked_current.
 
 6 Application Notes
 -------------------

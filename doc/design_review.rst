@@ -320,3 +320,68 @@ listed in the following table with what was done about each.
        277 mV in the window, more than at slow_cold.
      - low
      - None.
+
+5 Review of the Drawn Regulator
+-------------------------------
+
+The regulator with its core drawn and extracted was run outside its own
+benches and its netlists were read beside the waveforms. The five findings are
+listed in the following table with the fix now in the circuit and the rows of
+signoff/vilmo.toml that cover each. Their figures are in the results table of
+the README, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A load release late in the wake ramp, or EN falling just after a
+       release followed by a re-wake, took 4.65 to 5.41 us, because the
+       detector's pull-up carried PG past its light-load level and VOUT sat
+       between the detector's knee and a fine knee at -2.3%.
+     - high
+     - The fine knee is at -1.0 to -1.6% over the corners. The pull-up is
+       bounded at about 5 uA and its node has a bleed mirrored from NBIAS
+       (notes 35 and 36).
+     - Rows wake_release and rewake_release at every corner, with
+       wake_release_mismatch and rewake_release_mismatch over 30 samples.
+   * - 21
+     - The coarse knee reached balance at 3 sigma, and the detector's sink and
+       pull-up nearly did.
+     - high
+     - One weak-inversion pair drives both boosts through two threshold
+       sinks, with a longer mirror and pair (note 33), and the detector's tail
+       and threshold are 4 um long. Every knee stays at least 0.3% from
+       balance at 3 sigma.
+     - The knees bench, rows fine_knee, coarse_knee and detector_knee (mean
+       and 3 sigma of 30 samples at each corner), and
+       phase_margin_mismatch. The phase margin at 50 uA with a knee at its
+       3-sigma side is not run as a bench of its own. No bench places one
+       stage's knee by hand, so the 30 samples of phase_margin_mismatch
+       stand in.
+   * - 22
+     - With EN high below the lockout threshold the boosts pulled PG against
+       its clamp, 103 to 121 uA at 1.655 V.
+     - medium
+     - The amplifier has an ENIB port, and ENIB holds the fine and coarse
+       boosts off.
+     - Row locked_current (lockout bench, every corner, at most 30 uA).
+   * - 23
+     - About 14 uA of the 34.6 uA ground current did nothing at balance.
+     - medium
+     - The coarse pair and its tail are gone (the shared pair of finding 21),
+       and at the end of the boost window the boost mirror is cut and the
+       timer latched.
+     - Row ground_current and the project row ground_current_design (at most
+       30 uA at tt).
+   * - 24
+     - The budget_pz row named the wrong load.
+     - low
+     - The budget bench prints, load by load, whether pz found the loop
+       pole, and the row states what the runs show.
+     - The budget bench's pz figures and signoff/pending.

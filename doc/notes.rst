@@ -356,3 +356,104 @@ conditioned, so the regulation bench puts 10 GOhm from every node to ground
 (.options rshunt), which moves the figure by 0.015 to 0.03 mV. The run of
 13dce08 notes no transient fallback on this bench, while it still does on the
 psrr, rzgm and loop benches.
+
+32 Knees Moved by the Drawn Fingers
+-----------------------------------
+
+The first extraction of the merged boost stage put the fine knee at -0.55% and
+the detector knee at +0.36% of VOUT (knees bench, tt), against -1.09% and
++0.96% on the schematic. The schematic held each threshold sink and tail as
+one wide device, while the layout draws them as two fingers of half the width,
+and at widths of 4 to 8 um the kit's narrow-width terms shift the ratio of two
+sinks by a few percent, which is several tenths of a percent of VOUT at the
+knee. The schematic now writes these devices as the drawn fingers (w and m=2),
+and the knees of schematic and extracted core agree within 0.02% at tt.
+
+33 Boost Pair Out of Headroom at slow_cold
+------------------------------------------
+
+With the boost mirror at W = 8 um and L = 8 um and the pair at L = 2 um, the
+VREF-side device of the pair had 60 mV of drain-source voltage at slow_cold
+(FSP 0.387 V, FTAIL 0.327 V, operating point), so it left weak-inversion
+saturation and the fine knee moved from -1.56% (tt) to -2.09%. A mirror of
+W/L = 2 (two fingers of 8 by 4 um) and a pair 4 um long raise that voltage to
+about 170 mV, and the fine knee then holds within 0.05% over the three corners
+(schematic sweep of FB).
+
+34 Light-Load Wake-Up Overshoot With the Fine Knee at -1%
+---------------------------------------------------------
+
+Bringing the fine knee in to about -1% and taking the coarse boost from the
+same weak-inversion pair left more ramp current when VOUT arrived. With a
+coarse output of five fingers (about 55 uA deep) the 0.1 mA wake-up
+overshot by 6.1% at slow_cold and 5.2% at tt (schematic), against the 5% of
+row wake_overshoot. Three coarse fingers, the coarse knee moved out to about
+-3.5%, and a fine output of 6x instead of 12x bring it to 4.1% at slow_cold
+on the extracted core, 4.9% at most over 30 samples.
+
+35 Bleed From VIN Left the Sink Alone at fast_hot
+-------------------------------------------------
+
+A PMOS bleed from VIN to UPD with its gate on VSS (0.42 by 20 um), meant to end
+the pull-up with the overshoot, made the 0.1 mA wake-up at fast_hot take 5.5 us
+(schematic). That device is strong at ff and 85 C, so it took most of the
+pull-up's drive at small overshoots, and the VOUT sink alone then held VOUT
+near the detector's knee, about 1.4% above target, while PG rose through Cc at
+less than 1 uA. The bleed is now about 60 nA mirrored from NBIAS, and the
+pull-up's input is 24 times the detector diode, bounded by a series device
+from NBIAS, so it starts strongly and cannot grow past about 5 uA.
+
+36 Pull-Up Held On by the Slow Detector Node
+--------------------------------------------
+
+On the extracted core the 0.1 mA wake-up missed 5 us at slow_cold (5.22 us),
+and 30 mismatch samples reached 6.48 us. After the overshoot UBG stayed above
+0.5 V for about 0.8 us while VOUT was already back at target, because at
+balance only the few tenths of a microampere by which the threshold sink
+exceeds the mirror discharge the 0.4 pF of the sink's gate. The pull-up kept
+lifting PG, and VOUT settled 1.1% low, just outside the band, from where the
+fine boost recovers slowly. Three changes were tried (wake bench, extracted
+core, 30 samples at each corner):
+
+- pull-up bound of 10 uA: 6.48 us at most, 30 of 180 samples over 5 us;
+- pull-up bound of 5 uA: 5.48 us at most (fast_hot), 5 of 180 samples over;
+- detector tail of 3 uA with its threshold scaled: 5.53 us at most
+  (slow_cold), 4 samples over, and the detector knee reached 2.74% at 3 sigma.
+
+The bound of 5 uA is kept. A sink driven from a node of its own, with its
+knee after the pull-up, made the 0.1 mA wake-up at fast_hot take 6.6 us, so
+the sink stays on UBG. A device that clears UBG with the fine boost's diode
+current ends the detector once VOUT is 1% low. With the boost diodes of note 37
+the 0.1 mA wake-up met 5 us over 30 samples at each corner (4.95 us at most),
+but the input pair of note 38 raised the light-load overshoot, and rows
+wake_mismatch, wake_overshoot and wake_overshoot_mismatch stand in
+signoff/pending with their figures from the run named in the README.
+
+37 Boost Output Spread by Narrow Diodes
+---------------------------------------
+
+With the fine and coarse diodes at W = 1 um, the deep coarse current was
+43 uA at slow_cold and 22 uA at fast_hot (schematic sweep of FB), because the
+narrow-width threshold shift of the diode against its 10 um output fingers
+changes the mirror ratio with corner. The light-load wake-up overshoot at
+slow_cold and the ramp rate at fast_hot then pulled the boost size in
+opposite directions, and 5 of 180 samples of the 0.1 mA wake-up at fast_hot
+took 5.4 to 5.5 us with a ramp of 0.7 V/us. Diodes of 2 um bring the ratio of
+the two corners from 2.0 to 1.5. With eight coarse and two fine output fingers
+the wake-up at 1 mA takes 3.1 us at most over the corners (extracted core).
+
+38 Loop Ringing Where the Input Pair's Offset Meets the Detector
+----------------------------------------------------------------
+
+Over 30 samples the loop at 50 uA had one sample (23) with a phase margin of
+-21 deg (slow_cold), -12 deg (tt) and -3 deg (fast_hot), with a DC gain
+13 dB above the others. The knees bench, once it took the knees from the FB at
+which the held PG current changes sign rather than from VREF, showed why. The
+amplifier of that sample settled 0.52 to 0.62% above VREF, while its detector
+knee stood about 0.8% above VREF, so the overshoot sink and pull-up conducted
+at the loop's own operating point and added their gain to it. Moving the
+detector knee out alone left the same sample at -13 deg at tt. An input pair of
+four fingers of 10 by 2 um a side, four times the area of the 20 by 1 um pair
+at the same W/L, reduces the amplifier's offset, and the margin at 50 uA is
+then 58.4 deg at least over the 30 samples at each corner (loop bench,
+extracted core).

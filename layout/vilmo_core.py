@@ -431,6 +431,7 @@ def draw_pass(layout):
 LINE     = 0.36   # met2 line of one net across a tier
 LINE_GAP = 0.24
 SPINE    = 0.50   # met3 spine of one net, on a 0.9 um pitch
+EDGE_PORTS = {"VOUT": 3, "NBOOST": 3, "ENIB": 0}   # met2 lines run out to the right edge, by tier
 
 
 def tier(canvas, y0, height, devices, lines, nmos):
@@ -492,34 +493,34 @@ def draw_ea(layout):
     canvas = Canvas(layout, "vilmo_ea")
     # Row-end dummies tie gate, source and drain to one net, which LVS drops.
     n_tiers = [
-        # xmfa5 beside xmfth, diodes xmfd xmcd xmud, xmu9
+        # xmfa5 beside xmfth, diodes xmfd xmcd, xmud beside xmuk, xmu9 and its bound xmu9b, kills xmfk xmck
         (8.0, [(0.0, 8.0, 4.0, ["VSS", "FTAIL", "VSS"], ["NBIAS"] * 2),
-               (1.0, 4.54, 4.0, ["VSS", "FBG", "VSS"], ["NBIAS"] * 2),
-               (1.0, 1.0, 1.0, ["FBG", "VSS", "CBG"], ["FBG", "CBG"]),
-               (1.0, 1.0, 1.0, ["VSS", "UBG"], ["UBG"]),
-               (1.0, 3.0, 1.0, ["UPD", "VSS", "UPD"], ["UBG"] * 2)],
-         [("NBIAS", LINE), ("FTAIL", LINE), ("FBG", LINE), ("CBG", LINE), ("UBG", LINE), ("UPD", LINE)]),
-        # xmca5 beside xmcth, steering pair xmca1 xmca2
-        (8.8, [(0.0, 8.0, 4.0, ["VSS", "CTAIL"] * 2 + ["VSS"], ["NBIAS"] * 4),
-               (1.0, 8.8, 4.0, ["VSS", "CBG", "VSS"], ["NBIAS"] * 2),
-               (1.0, 1.0, 2.0, ["CTAIL", "CTAIL", "VIN", "CTAIL", "CSP", "CTAIL", "CTAIL"],
-                ["CTAIL", "FB", "FB", "VREF", "VREF", "CTAIL"])],
-         [("NBIAS", LINE), ("CTAIL", LINE), ("CBG", LINE), ("FB", LINE), ("VREF", LINE), ("VIN", LINE),
-          ("CSP", LINE)]),
-        # steering pairs xmfa1 xmfa2 and xmua1 xmua2, xmua5 beside xmuth
-        (10.0, [(0.0, 10.0, 2.0, ["FTAIL", "FTAIL", "VIN", "FTAIL", "FSP", "FTAIL", "FTAIL"],
+               (1.0, 4.44, 4.0, ["VSS", "FBG", "VSS"], ["NBIAS"] * 2),
+               (1.0, 2.0, 1.0, ["FBG", "VSS", "CBG"], ["FBG", "CBG"]),
+               (1.0, 1.0, 1.0, ["UBG", "VSS", "UBG"], ["UBG", "FBG"]),
+               (1.0, 6.0, 1.0, ["UPD", "UPS", "UPD", "UPS", "UPD"], ["UBG"] * 4),
+               (1.0, 4.0, 2.0, ["VSS", "UPS"], ["NBIAS"]),
+               (1.0, 1.0, 0.15, ["FBG", "VSS", "CBG"], ["ENIB"] * 2)],
+         [("NBIAS", LINE), ("FTAIL", LINE), ("FBG", LINE), ("CBG", LINE), ("UBG", LINE), ("UPD", LINE),
+          ("UPS", LINE), ("ENIB", LINE)]),
+        # thresholds xmcth and xmuth, detector tail xmua5, bleed reference xmbn
+        (8.0, [(0.0, 5.4, 4.0, ["VSS", "CBG", "VSS"], ["NBIAS"] * 2),
+               (1.0, 8.0, 4.0, ["VSS", "UTAIL", "VSS"], ["NBIAS"] * 2),
+               (1.0, 4.5, 4.0, ["VSS", "UBG", "VSS"], ["NBIAS"] * 2),
+               (1.0, 1.0, 8.0, ["VSS", "UPB"], ["NBIAS"])],
+         [("NBIAS", LINE), ("CBG", LINE), ("UTAIL", LINE), ("UBG", LINE), ("UPB", LINE)]),
+        # steering pairs xmfa1 xmfa2 and xmua1 xmua2
+        (10.0, [(0.0, 10.0, 4.0, ["FTAIL", "FTAIL", "VIN", "FTAIL", "FSP", "FTAIL", "FTAIL"],
                  ["FTAIL", "FB", "FB", "VREF", "VREF", "FTAIL"]),
                 (1.0, 5.0, 2.0, ["UTAIL", "UTAIL", "USP", "UTAIL", "VIN", "UTAIL", "UTAIL"],
-                 ["UTAIL", "FB", "FB", "VREF", "VREF", "UTAIL"]),
-                (1.0, 4.0, 2.0, ["VSS", "UTAIL", "VSS"], ["NBIAS"] * 2),
-                (1.0, 2.27, 2.0, ["VSS", "UBG", "VSS"], ["NBIAS"] * 2)],
-         [("FB", LINE), ("VREF", LINE), ("NBIAS", LINE), ("VIN", LINE), ("FTAIL", LINE), ("FSP", LINE),
-          ("USP", LINE), ("UTAIL", LINE), ("UBG", LINE)]),
+                 ["UTAIL", "FB", "FB", "VREF", "VREF", "UTAIL"])],
+         [("FB", LINE), ("VREF", LINE), ("VIN", LINE), ("FTAIL", LINE), ("FSP", LINE), ("USP", LINE),
+          ("UTAIL", LINE)]),
         # input pair xm1 xm2 as AABBBBAA, tails xm5 xm5w, xmc6, xmf6 xmu6, VOUT sink xmu7
-        (10.0, [(0.0, 5.0, 1.0, ["TAIL", "TAIL", "DM", "TAIL", "PG", "TAIL", "PG", "TAIL", "DM", "TAIL", "TAIL"],
+        (10.0, [(0.0, 10.0, 1.0, ["TAIL", "TAIL", "DM", "TAIL", "PG", "TAIL", "PG", "TAIL", "DM", "TAIL", "TAIL"],
                  ["TAIL", "FB", "FB", "VREF", "VREF", "VREF", "VREF", "FB", "FB", "TAIL"]),
                 (1.0, 10.0, 2.0, ["VSS", "TAIL", "VSS"], ["NBIAS", "NBOOST"]),
-                (1.0, 10.0, 1.0, ["TAIL", "VSS", "TAIL"], ["CBG"] * 2),
+                (1.0, 10.0, 1.0, ["TAIL", "VSS"] * 4 + ["TAIL"], ["CBG"] * 8),
                 (1.0, 6.0, 1.0, ["TAIL", "VSS"] * 2 + ["TAIL"], ["FBG"] * 2 + ["UBG"] * 2),
                 (1.0, 10.0, 0.15, ["VOUT", "VSS"] * 12 + ["VOUT"], ["UBG"] * 24)],
          [("FB", LINE), ("VREF", LINE), ("NBIAS", LINE), ("NBOOST", LINE), ("CBG", LINE), ("FBG", LINE),
@@ -531,11 +532,13 @@ def draw_ea(layout):
                 ["VIN"] + ["DM"] * 8 + ["VIN"]),
                (1.0, 2.0, 0.5, ["UPD"] + ["VIN", "PG"] * 3, ["UPD"] * 6)],
          [("DM", LINE), ("UPD", LINE), ("PG", LINE)]),
-        # boost mirrors xmfa3 xmfa4, xmua3 xmua4, xmca3 xmca4
-        (4.0, [(0.0, 4.0, 4.0, ["FSP", "VIN", "FBG"], ["FSP"] * 2),
+        # boost mirror xmfa3 with its outputs xmfa4 and xmca4, detector mirror xmua3 xmua4,
+        # bleed mirror xmbp xmub
+        (8.0, [(0.0, 8.0, 4.0, ["FBG", "VIN", "FSP", "VIN", "CBG", "VIN", "FBG"], ["FSP"] * 6),
                (1.0, 4.0, 4.0, ["USP", "VIN", "UBG"], ["USP"] * 2),
-               (1.0, 2.0, 1.0, ["CSP", "VIN", "CBG"], ["CSP"] * 2)],
-         [("FSP", LINE), ("FBG", LINE), ("USP", LINE), ("UBG", LINE), ("CSP", LINE), ("CBG", LINE)]),
+               (1.0, 1.0, 4.0, ["UPB", "VIN", "UPD"], ["UPB"] * 2)],
+         [("FSP", LINE), ("FBG", LINE), ("USP", LINE), ("UBG", LINE), ("CBG", LINE), ("UPB", LINE),
+          ("UPD", LINE)]),
     ]
 
     # tiers, NMOS in a p-tap frame and PMOS above in an n-well
@@ -555,7 +558,7 @@ def draw_ea(layout):
 
     # met3 spines beside the frames, one per net met in more than one tier
     # DM and PG go up on the left, next to the input pair and the mirror.
-    right_side = ["VIN", "FB", "VREF", "NBIAS", "UPD", "FSP", "FBG", "USP", "UBG", "CSP", "CBG", "FTAIL"]
+    right_side = ["VIN", "FB", "VREF", "NBIAS", "UPD", "FSP", "FBG", "USP", "UBG", "CBG", "FTAIL", "UTAIL", "UPB"]
     first = max(frame["right"] for frame in frames) + 1.2
     spines = {net: first + 0.9 * i for i, net in enumerate(right_side)}
     spines.update({"DM": -2.4, "PG": -3.3})
@@ -572,7 +575,7 @@ def draw_ea(layout):
             ends = list(ties[net])
             if net in spines:
                 ends.append(spines[net])
-            if net in ("VOUT", "NBOOST"):
+            if net in EDGE_PORTS:
                 ends.append(edge - SPINE / 2)
             canvas.box("met2", min(ends) - SPINE / 2, low, max(ends) + SPINE / 2, high)
             if net in spines:
@@ -591,8 +594,8 @@ def draw_ea(layout):
     # ports
     for net in ("VIN", "FB", "VREF", "NBIAS", "PG"):
         canvas.label("met3", net, spines[net], (min(reach[net]) + max(reach[net])) / 2)
-    for net in ("VOUT", "NBOOST"):
-        low, high = drawn[3][0][net]
+    for net, tier_index in EDGE_PORTS.items():
+        low, high = drawn[tier_index][0][net]
         canvas.label("met2", net, edge - 0.3, (low + high) / 2)
     canvas.label("met1", "VSS", frames[0]["left"], frames[0]["top"] / 2)
     return canvas.cell

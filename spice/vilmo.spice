@@ -2,7 +2,7 @@
 * vilmo.spice   VILMO capless LDO, top level
 * ---------------------------------------------------------------------------
 .subckt vilmo VIN VSS EN VREF IBIAS VOUT
-xea    VIN VSS VREF FB PG VOUT NBIAS NBOOST   vilmo_ea
+xea    VIN VSS VREF FB PG VOUT NBIAS NBOOST ENIB vilmo_ea
 xpass  VIN VSS PG VOUT NBIAS ENB         vilmo_pass
 xdiv   VOUT FB VSS                             vilmo_divider
 xbias  VIN VSS IBIAS EN ENIB NBIAS NBOOST      vilmo_bias

@@ -17,7 +17,7 @@ xmi2   OFF   EN  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * boost mirror, 1 uA onto NBOOST
 * The PMOS pair is 1 um long, which keeps the PB node fast at wake-up.
-xmb1   PB    NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb1   PB    NBIAS PBS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp1   PB    PB   VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2   NBOOST PB  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2   NBOOST NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,9 +34,21 @@ xct1   TC    VSS  sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 xmk2   TC    ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk3   NBOOST TC  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* mirror cut at the end of the window
+* Once TC passes the inverter, the boost mirror stops drawing its 2 uA and a
+* weak keeper latches TC at VIN, because nothing charges it any longer. The
+* inverter is skewed so that it trips near 0.6 V, just above the level at which
+* the kill device has ended the window, and its long pull-up keeps the crossover
+* current of the slow TC edge near 0.2 uA. The reset device overpowers the keeper.
+xmt1   TCB   TC   VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2   TCB   TC   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp   TC    TCB  VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms1   PBS   TCB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads
 cwnb   NBIAS  VSS 50f
 cwnbo  NBOOST VSS 30f
 cwpb   PB     VSS 10f
 cwtc   TC     VSS 10f
+cwtcb  TCB    VSS 5f
 .ends vilmo_bias

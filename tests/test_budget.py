@@ -353,6 +353,18 @@ def test_pz_without_poles_fails():
         budget.parse_pz((CASES / "budget_pz_empty.txt").read_text())
 
 
+def test_pz_figures_name_the_fallback_loads():
+    # 50 uA served, 1 mA stopped, 5 mA astray
+    found = []
+    for load, case in (("50u", "clean"), ("1m", "limited"), ("5m", "astray")):
+        result = budget.parse_pz((CASES / f"budget_pz_{case}.txt").read_text())
+        found.append(budget.Poles(load, 1.4, None, 40.0, budget.pz_dominant_hz(result), 40.0, 40.0, "",
+                                  result.limited))
+    assert budget.pz_figures(found) == [("pz_found_50u", 1), ("pz_stopped_50u", 0),
+                                        ("pz_found_1m", 0),  ("pz_stopped_1m", 1),
+                                        ("pz_found_5m", 0),  ("pz_stopped_5m", 0)]
+
+
 def test_printed_values():
     text = "v(vout) = 1.401700e+00\n@m.x1.m1[gm] = 6.15768e-02\nac_pole_hz          =  3.912556e+01\n" \
            "v(fb) = garbled\nNote: done\n"
@@ -527,7 +539,7 @@ def test_linear_deck_keeps_passives_and_grounds_bias(tmp_path):
     assert "xcc1   PG CZ sky130_fd_pr__cap_mim_m3_1 w=50 l=50" in deck
     assert "xr2    N1   FB  VSS sky130_fd_pr__res_high_po w=1 l=122" in deck
     assert "gxmpm  vout vin pg vin 6.000000e-02" in deck
-    assert "xea 0 0 0 fbin pg vout 0 0 vilmo_ea" in deck
+    assert "xea 0 0 0 fbin pg vout 0 0 0 vilmo_ea" in deck
     assert "xpass 0 0 pg vout 0 0 vilmo_pass" in deck
     assert "cdomain vout 0 1.000000e-09" in deck
     assert not any(NFET in line or PFET in line for line in deck)

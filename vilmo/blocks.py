@@ -262,6 +262,7 @@ SINK_FIT = (
 BALANCE_SPAN       = 5e-3     # V either side of balance for the slope
 LINEAR_DEVIATION   = 0.10     # of the balance line, edge of the linear region
 BALANCE_WEIGHT     = 200.0    # uA per unit error of the balance slope
+FIT_TOLERANCE      = 1e-6     # relative change of cost and parameters that ends a fit
 DETECTOR_CORNER    = 0.003    # V, soft corner of the pull-up and sink ramps
 
 
@@ -349,7 +350,10 @@ def least_squares_fit(residual, table, what):
     start = np.array([row[1] for row in table])
     bounds = (np.array([row[2] for row in table]), np.array([row[3] for row in table]))
     try:
-        result = least_squares(residual, start, bounds=bounds, x_scale="jac", max_nfev=2000)
+        # The default tolerance of 1e-8 let the fit of an amplifier with a tenfold
+        # bias diode crawl past 10,000 evaluations with its residual already settled.
+        result = least_squares(residual, start, bounds=bounds, x_scale="jac", max_nfev=2000,
+                               ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE)
     except ValueError as error:
         raise BenchError(f"{what} fit failed: {error}") from None
     if not result.success or not np.all(np.isfinite(result.fun)):
@@ -626,7 +630,7 @@ def bias_deck(env, vin):
         f"vfb_held    fb       0        dc 0",
         f"vpg_held    pg       0        dc {vin:.4f}",
         f"vout_held   vout     0        dc 0",
-        f"xea         vin      0        vref  fb  pg  vout  nbias  timer  vilmo_ea",
+        f"xea         vin      0        vref  fb  pg  vout  nbias  timer  enib  vilmo_ea",
     ], [
         "op",
         "let ibias_level = v(ibias)",
@@ -656,8 +660,8 @@ def amplifier_deck(env, vin):
         f"vsupply_on  vin_on   0        dc {vin:.4f}",
         f"vref        vref     0        dc {VREF:.4f}",
         f"vfb         fb       0        dc {VREF:.4f} {fall}",
-        "xea_off     vin_off  0  vref  fb  pg_off  out_off  nbias  0      vilmo_ea",
-        "xea_on      vin_on   0  vref  fb  pg_on   out_on   nbias  nbias  vilmo_ea",
+        "xea_off     vin_off  0  vref  fb  pg_off  out_off  nbias  0      0  vilmo_ea",
+        "xea_on      vin_on   0  vref  fb  pg_on   out_on   nbias  nbias  0  vilmo_ea",
         f"vhold_off   pg_off   0        dc {pg:.4f} ac 1",
         f"vhold_on    pg_on    0        dc {pg:.4f}",
         f"vout_off    out_off  0        dc {VOUT_HELD:.4f}",
@@ -666,7 +670,7 @@ def amplifier_deck(env, vin):
         "* overshoot detector, a copy of its own with FB stepping up",
         f"vsupply_up  vin_up   0        dc {vin:.4f}",
         f"vfb_up      fb_up    0        dc {VREF:.4f} {rise}",
-        "xea_up      vin_up   0  vref  fb_up  pg_up  out_up  nbias  0      vilmo_ea",
+        "xea_up      vin_up   0  vref  fb_up  pg_up  out_up  nbias  0      0  vilmo_ea",
         f"vhold_up    pg_up    0        dc {pg:.4f}",
         f"vout_up     out_up   0        dc {VOUT_HELD:.4f}",
     ], [

@@ -169,17 +169,19 @@ PASS_FINGER = {
 }
 PASS_FINGER_CGSO = 0.74e-15
 
-# Input pair, nfet_01v8 W 20 um, L 1 um, at 1.25 uA, from the device sweeps.
-# Mirror load, pfet_01v8 W 20 um, L 2 um, from the open-loop operating point
-# of the budget bench at 1 mA (schematic, xea.xm4).
-PAIR_GEOMETRY      = (20.0, 1.0)
+# Input pair, nfet_01v8 four fingers of W 10 um, L 1 um, at 1.25 uA. The first
+# pair of W 20 um, L 1 um had its figures from the device sweeps, and these are
+# scaled from them by the ratio of the two geometries' operating points at
+# VDS 0.40 V and VSB 0.38 V. Mirror load, pfet_01v8 W 20 um, L 2 um, from the
+# open-loop operating point of the budget bench at 1 mA (schematic, xea.xm4).
+PAIR_GEOMETRY      = (10.0, 1.0)
 MIRROR_GEOMETRY    = (20.0, 2.0)
 PAIR_CURRENT       = 1.25e-6
 #   corner         pair gm/Id   pair gds    mirror gds
 AMPLIFIER = {
-    "tt":         (24.22,      1.900e-07,  2.306e-08),
-    "slow_cold":  (27.35,      2.149e-07,  2.252e-08),
-    "fast_hot":   (20.91,      1.677e-07,  2.541e-08),
+    "tt":         (25.02,      1.982e-07,  2.306e-08),
+    "slow_cold":  (28.52,      2.251e-07,  2.252e-08),
+    "fast_hot":   (21.46,      1.740e-07,  2.541e-08),
 }
 
 # Nulling finger, pfet_01v8 W 10 um, L 0.25 um, at zero drain-source voltage,
@@ -796,6 +798,7 @@ class Poles(NamedTuple):
     ac: float
     linear_ac: float
     note: str
+    stopped: bool
 
 
 def poles_at(env, cells, prints, load):
@@ -813,7 +816,13 @@ def poles_at(env, cells, prints, load):
     note = ("pole search stopped at its iteration limit" if result.limited else "pz found no loop pole"
             if not pz else "zero search stopped at its iteration limit" if result.zeros_limited else "")
     return Poles(tag, values["vout_op"], point, zvtc_pole_hz(point), pz, values["ac_pole_hz"],
-                 linear["linear_pole_hz"], note)
+                 linear["linear_pole_hz"], note, result.limited)
+
+
+def pz_figures(found):
+    # loads that pz served, and where its pole search stopped
+    return [(f"pz_{kind}_{poles.load}", int(flag)) for poles in found
+            for kind, flag in (("found", poles.pz is not None), ("stopped", poles.stopped))]
 
 
 def bench():
@@ -831,6 +840,8 @@ def bench():
     # Where pz stops short, the AC pole of the full open loop stands in.
     for poles in found:
         print(f"p1_error_pct = {100.0 * (poles.estimate / (poles.pz or poles.ac) - 1.0):.3f}")
+    for name, flag in pz_figures(found):
+        print(f"{name} = {flag}")
     print("\nDominant pole, Hz")
     print_rows(("load", "VOUT", "zero-value", "pz, linear", "AC, linear", "AC, full", "pz against AC", "note"),
                [(p.load, f"{p.vout:.4f} V", f"{p.estimate:.4g}", f"{p.pz:.4g}" if p.pz else "none",

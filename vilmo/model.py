@@ -17,6 +17,7 @@ OSDI     = ROOT / "build" / "model" / "vilmo.osdi"
 BENCHES  = ROOT / "benches"
 TARGET   = 1.40
 WAKE_LOADS = {"light": "100u", "heavy": "1m"}
+WAKE_STOP  = "62u"      # model wake-up record, three times the transistor bench's
 
 PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=", re.MULTILINE)
 
@@ -144,6 +145,14 @@ def step_figures(env, device):
 def wake_figure(env, load):
     lines, tran = stimulus(BENCHES / "wake.sp")
     name = f"wake_model_{load}"
+
+    # A longer record, so that a wake-up far past the 5 us limit (a faulty bias)
+    # still ends settled and gives its figure instead of no figure.
+    fields = tran.split()
+    if len(fields) < 3:
+        raise BenchError(f"wake.sp: cannot read the stop time of {tran!r}")
+    fields[2] = WAKE_STOP
+    tran = " ".join(fields)
     text = deck_text(env, f"VILMO wake-up on the model at {load}A", "model", with_load(lines, load), tran,
                      f"{name}.txt", ["vin", "ven", "vout"])
     columns = run_record(env, name, text, ["time", "vin", "ven", "vout"])

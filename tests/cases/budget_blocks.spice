@@ -2,8 +2,8 @@
 * budget_blocks.spice   reduced regulator blocks for the budget readers
 * ---------------------------------------------------------------------------
 .subckt vilmo_ea VIN VSS VREF FB PG VOUT NBIAS NBOOST
-xm1    DM   FB   TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1
-xm2    PG   VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1
+xm1    DM   FB   TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=4
+xm2    PG   VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=4
 xm3    DM   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=20 l=2
 xm4    PG   DM   VIN  VIN sky130_fd_pr__pfet_01v8 w=20 l=2
 xm5    TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2

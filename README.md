@@ -13,13 +13,17 @@ diode referenced to VOUT that carries 1/250 of the pass current, so Rz follows
 amplifier with an NMOS input pair and a PMOS mirror on VIN drives the pass gate PG.
 
 Large events are handled by steering stages that are off near balance, so they
-leave the loop gain alone. A fine boost (from about 1% below target) and a
-coarse boost (from 10% to 4% below) add tail current while VOUT is low, and an
-overshoot detector (from about 1% above target) adds tail current, pulls PG up
-directly and sinks current from VOUT (about 0.38 mA at 5% above target). During
-a wake-up a timer adds a window tail for about 10 us. A VIN lockout holds the
-regulator in its EN-low state until VIN passes about 1.686 V, so a supply ramp
-with EN high becomes an ordinary wake-up.
+leave the loop gain alone. One weak-inversion steering pair drives a fine boost
+(from about 1.2% below target) and a coarse boost (from about 3.5% below)
+through two threshold sinks, and both add tail current while VOUT is low. An
+overshoot detector (from about 1.2% above target) adds tail current, pulls PG up
+directly through a bounded path and sinks current from VOUT (about 0.38 mA at
+5% above target). Every knee stays at least 0.3% of VOUT away from balance at
+3 sigma of mismatch. During a wake-up a timer adds a window tail for about
+10 us, and at its end the boost mirror is cut and the timer latched. A VIN
+lockout holds the regulator in its EN-low state until VIN passes about
+1.686 V, so a supply ramp with EN high becomes an ordinary wake-up, and while
+it does ENIB holds both boosts off.
 
 A Verilog-A model (model/vilmo.va, for OpenVAF) has the same ports and runs
 whole wake, step and sleep sequences. Its parameters are fitted at each corner
@@ -47,7 +51,7 @@ from their schematic.
 | Block         | File                      | Ports                                  | Drawn |
 |---------------|---------------------------|----------------------------------------|-------|
 | vilmo         | spice/vilmo.spice         | VIN VSS EN VREF IBIAS VOUT             |       |
-| vilmo_ea      | spice/vilmo_ea.spice      | VIN VSS VREF FB PG VOUT NBIAS NBOOST   | yes   |
+| vilmo_ea      | spice/vilmo_ea.spice      | VIN VSS VREF FB PG VOUT NBIAS NBOOST ENIB | yes |
 | vilmo_pass    | spice/vilmo_pass.spice    | VIN VSS PG VOUT NBIAS ENB              | yes   |
 | vilmo_divider | spice/vilmo_divider.spice | VOUT FB VSS                            |       |
 | vilmo_bias    | spice/vilmo_bias.spice    | VIN VSS IBIAS EN ENIB NBIAS NBOOST     |       |
