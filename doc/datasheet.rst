@@ -58,10 +58,10 @@ Cc are drawn, and the other blocks carry estimated wire loads.
 .. figure:: vilmo_core.png
    :width: 80%
 
-   Drawn core, the amplifier (scaled by 3.5) and the pass stage with Cc,
+   Drawn core, the amplifier (scaled by 3.3) and the pass stage with Cc,
    pictured by layout/plot.py from the drawn layout. The amplifier covers
-   3,615 um² and the pass stage with Cc 30,200 um² (run of
-   signoff/vilmo_core.toml on commit 45dd872).
+   4,379 um² and the pass stage with Cc 30,200 um² (run of
+   signoff/vilmo_core.toml on commit 280f63b).
 
 2 Pins
 ------
@@ -146,7 +146,7 @@ conditions name others. The status column marks a figure that is not met.
 ----------------------------
 
 The curves are drawn by ``python3 -m vilmo.plots`` from the records that the
-run of section 3 (signoff/vilmo.toml on commit 13dce08) left in its run folder.
+run of section 3 (signoff/vilmo.toml on commit 280f63b) left in its run folder.
 
 .. include:: plots/figures.rst
 
@@ -265,7 +265,8 @@ simulations on the same netlists as the rest of the run: the amplifier alone
 (FB and PG sweeps, a FB step each way), the pass stage alone (DC sweeps and AC
 at 0.05 to 5 mA), the divider, the bias block with the amplifier's load, and
 the enable block. The bench then runs the load step of the step bench and the
-wake-up of the wake bench on the model, and the same load step on the
+wake-up of the wake bench on the model, in a record three times as long, and
+the same load step on the
 transistors. The figures of the run of section 3 are given in the following
 table, model against transistors.
 
@@ -279,58 +280,61 @@ table, model against transistors.
      - fast_hot
      - Unit
    * - Undershoot, model
-     - 240.8
-     - 210.9
-     - 270.9
+     - 253.6
+     - 220.6
+     - 284.0
      - mV
    * - Undershoot, transistors
-     - 258.7
-     - 226.0
-     - 288.8
+     - 263.9
+     - 228.4
+     - 298.2
      - mV
    * - Model against transistors (row model_undershoot)
-     - -6.9
-     - -6.7
-     - -6.2
+     - -3.9
+     - -3.4
+     - -4.8
      - %
    * - Overshoot, model
-     - 152.4
-     - 142.0
-     - 166.6
+     - 146.3
+     - 146.0
+     - 161.8
      - mV
    * - Overshoot, transistors
-     - 190.2
-     - 178.4
-     - 203.5
+     - 187.0
+     - 180.5
+     - 203.2
      - mV
    * - Wake-up at 1 mA, model (row model_wake)
-     - 2.50
-     - 2.30
-     - 2.80
+     - 2.68
+     - 2.58
+     - 2.68
      - us
    * - Wake-up at 1 mA, transistors (row wake_time)
-     - 2.56
-     - 2.37
-     - 2.82
+     - 3.06
+     - 3.01
+     - 3.01
      - us
    * - Wake-up at 0.1 mA, model
-     - 3.06
-     - 2.95
-     - 3.18
+     - 3.19
+     - 3.16
+     - 3.20
      - us
    * - Wake-up at 0.1 mA, transistors (row wake_light)
-     - 3.32
-     - 3.35
-     - 3.33
+     - 3.84
+     - 3.92
+     - 3.80
      - us
 
-The model's overshoot is 18 to 20% short of the transistors', because the
-mirror and the detector's own nodes are not modelled. Its settled VOUT lies up
+The model's overshoot is 19 to 22% short of the transistors', because the
+mirror and the detector's own nodes are not modelled. Its wake-up is 0.3 to
+0.8 us faster than the transistors', which is the order of the gap that the
+pull-up and the steering nodes of the present amplifier add. Its settled VOUT lies up
 to 0.73% from target at fast_hot in the records, against at most 0.36% for the
 transistors over the duty cycle (row function_corners), from the fitted output
 resistance and offset of the amplifier. With a bias diode entered ten
-times too wide (a planted fault), the fitted model's wake-up at 1 mA takes 13.8
-to 16.1 us, and row model_wake catches it.
+times too wide (a planted fault), the fitted model's wake-up at 1 mA takes 22.3
+to 24.1 us, and row model_wake catches it (faults check of the run on commit
+280f63b).
 
 The long duty-cycle records run on this model (VILMO Duty-Cycle Records): 1,000
 cycles of wake-up, random loads between 0.1 and 5 mA with 100 ns edges, and
@@ -340,26 +344,80 @@ come from the model, not from transistors.
 8 Not Met or Not Built
 ----------------------
 
-Row ramp_time is not met. On the 100 us supply ramp VOUT enters its 1% band
-13.27 us (fast_hot) and 5.82 us (tt) after VIN passes 1.70 V, against at most
-5 us (extracted core). While VIN keeps rising, PG must follow it through Cc,
-and the amplifier needs an error of about 1.2% for that current. Three
-feed-forwards into PG were tried, and none fits both ramp rates (VILMO Design
-Notes, section 23). The 10 us ramp, and the 100 us ramp at slow_cold, meet
-the row. At the crossings the same row misses on the 100 us ramp wherever VIN
-ends high (VILMO at the Crossings), and every other row holds there.
+The rows that are not met are listed in the following table with their worst
+figure in the run of section 3 (extracted core). Their causes and the changes
+tried are in the design notes and in signoff/pending.
 
-The stretch row psrr_10k is not met. The rejection at 10 kHz is 18.4 dB at
-fast_hot against at least 25 dB, because the loop gain at 10 kHz is only about
-8.7.
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 46
 
-With EN high and VIN below the lockout threshold, the supply draws 87 to
-88 uA at fast_hot. This is not a row of the specification. Killing the boosts
-from the internal enable needs a port of the drawn amplifier.
+   * - Row
+     - Worst
+     - Limit
+     - Where
+   * - ramp_time
+     - 13.6 us
+     - 5 us
+     - 100 us supply ramp at fast_hot, while VIN keeps rising after 1.70 V
+   * - wake_overshoot
+     - 5.01%
+     - 5%
+     - 0.1 mA at slow_cold
+   * - wake_overshoot_mismatch
+     - 5.79%
+     - 5%
+     - 0.1 mA at slow_cold, 28 of 180 samples over
+   * - wake_mismatch
+     - 5.23 us
+     - 5 us
+     - 0.1 mA at fast_hot, 5 of 180 samples over
+   * - rewake_mismatch
+     - 5.17 us
+     - 5 us
+     - 0.1 mA at fast_hot after 3 us of sleep, 2 of 360 samples over
+   * - wake_release
+     - 5.05 us
+     - 5 us
+     - 5 mA released 2.5 us after EN at fast_hot
+   * - wake_release_mismatch
+     - 5.38 us
+     - 5 us
+     - 1 mA released 2.5 us after EN at fast_hot, 14 of 180 samples over
+   * - rewake_release
+     - 5.18 us
+     - 5 us
+     - EN falling 20 ns after a 5 to 0.1 mA release, at slow_cold
+   * - rewake_release_mismatch
+     - 5.66 us
+     - 5 us
+     - EN falling 50 ns after the release, 27 of 90 samples over
+   * - detector_knee
+     - 3.02%
+     - 3%
+     - outer edge of mean and 3 sigma at fast_hot
+   * - psrr_10k (stretch)
+     - 18.8 dB
+     - 25 dB
+     - 5 mA at fast_hot, where the loop gain at 10 kHz is only about 8.7
 
-ngspice pz stops at its iteration limit on the full open loop, and on its
-linear small-signal equivalent at fast_hot and 5 mA. There the AC pole of the
-full open loop stands in for row budget_dominant_pole.
+The slow light-load wake-ups fall at fast_hot, where the boosts are weakest,
+and the overshoots at slow_cold, where they are strongest, so a change of boost
+size moves one past its limit as it brings the other in. A re-wake just after
+a release starts with VOUT near 1.54 V and PG clamped at VIN, and the boosts
+pull PG down only once VOUT has fallen below target.
+
+ngspice pz stops at its iteration limit on the full open loop. On its linear
+small-signal equivalent it found no loop pole at 1 mA at slow_cold and stopped
+at 1 mA at fast_hot, and there the AC pole of the full open loop stands in for
+row budget_dominant_pole.
+
+At the process and passive crossings (VILMO at the Crossings) ramp_time misses
+wherever VIN ends high, the light-load wake-up rows miss at sf_cold and at the
+fs and passive crossings by up to 0.8 us or 0.5%, and at sf_cold the overshoot
+detector's knee lies beyond 2.65% above balance. The duty-cycle records (VILMO
+Duty-Cycle Records) were made before the amplifier change of the review of the
+drawn regulator and have not been run again.
 
 The digital LDO that shares the error budget is a later product and is not
 started.

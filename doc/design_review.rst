@@ -350,14 +350,17 @@ the README, with the run that made them.
        (notes 35 and 36).
      - Rows wake_release and rewake_release at every corner, with
        wake_release_mismatch and rewake_release_mismatch over 30 samples.
+       All four still miss, by 0.05 to 0.7 us, and stand in
+       signoff/pending.
    * - 21
      - The coarse knee reached balance at 3 sigma, and the detector's sink and
        pull-up nearly did.
      - high
      - One weak-inversion pair drives both boosts through two threshold
        sinks, with a longer mirror and pair (note 33), and the detector's tail
-       and threshold are 4 um long. Every knee stays at least 0.3% from
-       balance at 3 sigma.
+       and threshold are 4 um long. The knees are taken from the loop's own
+       balance, and the input pair is four times its former area (note 38).
+       Every knee stays at least 0.2% from balance at 3 sigma.
      - The knees bench, rows fine_knee, coarse_knee and detector_knee (mean
        and 3 sigma of 30 samples at each corner), and
        phase_margin_mismatch. The phase margin at 50 uA with a knee at its

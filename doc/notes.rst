@@ -9,7 +9,8 @@ Each note below records a failure that a simulation showed while the regulator
 was built, its cause and the fix that is now in the netlists. The figures come
 from ``signoff sim`` runs of one bench at the corner named, on the schematic
 unless a note names the extracted core (notes 11 to 24 belong to the second
-stage, in which the core was drawn).
+stage, in which the core was drawn, and notes 32 to 38 to the amplifier change
+that followed the review of the drawn regulator).
 
 1 Wake-Up Overshoot With a Switching Boost
 ------------------------------------------

@@ -37,9 +37,10 @@ xmk3   NBOOST TC  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * mirror cut at the end of the window
 * Once TC passes the inverter, the boost mirror stops drawing its 2 uA and a
 * weak keeper latches TC at VIN, because nothing charges it any longer. The
-* inverter is skewed so that it trips near 0.6 V, just above the level at which
-* the kill device has ended the window, and its long pull-up keeps the crossover
-* current of the slow TC edge near 0.2 uA. The reset device overpowers the keeper.
+* inverter is skewed to trip at 0.57 to 0.59 V, about where the kill device
+* ends the window, and its long pull-up holds the crossover current of the slow
+* TC edge to 0.05 to 0.5 uA over the corners (DC sweep of TC). The reset device
+* overpowers the keeper.
 xmt1   TCB   TC   VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmt2   TCB   TC   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkp   TC    TCB  VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

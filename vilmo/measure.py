@@ -357,7 +357,6 @@ def _record(argument, default_name):
         # a bare name is a record of the run folder
         path = Path(argument)
         return Path(folder) / path if folder and not path.is_absolute() and path.parent == Path(".") else path
-    folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError(f"no file given and SIGNOFF_DIR is not set, cannot find {default_name}")
     return Path(folder) / default_name
