@@ -27,12 +27,12 @@ corrects the error at its own crossover.
 
 Large events are handled by steering stages that are off near balance, so they
 leave the loop gain alone. One weak-inversion steering pair drives a fine
-boost (from about 1.2% below target) and a coarse boost (from about 3.5%
+boost (from about 1.3% below target) and a coarse boost (from about 3.5%
 below) through two threshold sinks, and both add tail current while VOUT is
-low. An overshoot detector (from about 1.2% above target) adds tail current,
+low. An overshoot detector (from about 1.4% above target) adds tail current,
 pulls PG up through a path bounded at about 5 uA and sinks current from VOUT.
-The fine boost holds the detector off. Every knee stays at least 0.3% of VOUT
-from balance at 3 sigma of mismatch. During a wake-up a timer adds a window
+The fine boost holds the detector off. Every knee stays at least 0.2% of VOUT
+from the loop's balance at 3 sigma of mismatch. During a wake-up a timer adds a window
 tail for about 10 us, and at its end the boost mirror is cut and the timer
 latched. A VIN lockout holds the regulator in its EN-low state until VIN
 passes about 1.686 V, and holds both boosts off meanwhile.
@@ -169,7 +169,7 @@ plate hold and the discharge switch, and the bias input turns on. The amplifier
 then pulls PG down from VIN, driven by its tail, the window tail and both
 boosts, which together add about 26 to 44 uA to the tail at 10% below target
 over the corners (schematic sweep of FB). The coarse boost ends about 3.5%
-below target and the fine boost about 1.2% below, so little ramp current is
+below target and the fine boost about 1.3% below, so little ramp current is
 left when VOUT arrives. The overshoot detector ends any
 overshoot by pulling PG up and sinking current from VOUT. While VOUT is still
 too low for Mz to conduct, a wake bypass ties the inner plate of Cc to VOUT.

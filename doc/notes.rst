@@ -400,7 +400,7 @@ the pull-up with the overshoot, made the 0.1 mA wake-up at fast_hot take 5.5 us
 (schematic). That device is strong at ff and 85 C, so it took most of the
 pull-up's drive at small overshoots, and the VOUT sink alone then held VOUT
 near the detector's knee, about 1.4% above target, while PG rose through Cc at
-less than 1 uA. The bleed is now about 60 nA mirrored from NBIAS, and the
+less than 1 uA. The bleed is now about 80 nA mirrored from NBIAS, and the
 pull-up's input is 24 times the detector diode, bounded by a series device
 from NBIAS, so it starts strongly and cannot grow past about 5 uA.
 

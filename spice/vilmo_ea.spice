@@ -42,10 +42,10 @@ xmfa2  FSP  VREF FTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=4 m=2 ad=2.9 as=2.9 pd
 xmfa5  FTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfa3  FSP  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fine boost, from about 1% below target
-* Its knee sits 1.0 to 1.6% below target over the corners and clear of balance
-* at 3 sigma (row fine_knee), so no band is left outside 1% where only the tail
-* slews Cc. The 6x output adds 7 to 10 uA. A larger one left more ramp current
+* fine boost, from about 1.3% below the loop's balance
+* Its knee stays within 0.38 and 2.36% below balance at 3 sigma over the
+* corners (row fine_knee), so little band is left outside 1% where only the
+* tail slews Cc. The 6x output adds 7 to 10 uA. A larger one left more ramp current
 * at arrival and raised the 0.1 mA wake-up overshoot past 5% over mismatch.
 * The diodes of both boosts are 2 um wide, because at 1 um the narrow-width
 * shift doubled their output at slow_cold against fast_hot (VILMO Design
@@ -55,7 +55,7 @@ xmfth  FBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.44 l=4 m=2 ad=1.288 as=1.2
 xmfd   FBG  FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf6   TAIL FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* coarse boost, from about 3.5% below target
+* coarse boost, from about 3.5% below balance
 * About 20 uA (fast_hot) to 36 uA (slow_cold) at 10% below target and 31 to
 * 46 uA deeper, for the wake ramp and deep load steps (schematic sweep of FB).
 xmca4  CBG  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -69,12 +69,13 @@ xmc6   TAIL CBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=
 xmfk   FBG  ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmck   CBG  ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* overshoot detector, from about 1.2% above target
+* overshoot detector, from about 1.4% above balance
 * Mirror image of the fine boost, with the FB side mirrored. Its excess over the
 * threshold sink sets UBG, which joins TAIL here. The pair and mirror stay
 * small, because larger ones slowed the detector (VILMO Design Notes,
 * section 22). The tail and threshold are 4 um long, which brings the spread
-* of the knee from 0.35% to 0.28% of VOUT.
+* of the knee from 0.35% to 0.28% of VOUT (schematic sweep of FB, 30 samples
+* at tt). Its threshold keeps the knee 0.2% above balance at 3 sigma.
 xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua5  UTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -88,10 +89,10 @@ xmu6   TAIL UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * At balance only about 0.1 uA discharges the 0.6 pF on UBG, so after an
 * overshoot the pull-up stayed on for microseconds while VOUT fell below
 * target. The fine boost's diode current, mirrored 1:1, clears UBG once VOUT
-* is 1% low, and the two never act together.
+* is about 1% low, so the detector ends as the fine boost starts.
 xmuk   UBG  FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* direct PG pull-up, bounded at about 10 uA
+* direct PG pull-up, bounded at about 5 uA
 * Does not depend on the mirror, which serves little at 1.70 V and -20 C. The
 * 24x input gives it a strong start, so the sink alone cannot hold VOUT a
 * little above target at fast_hot, and the series device bounds it, so it does
@@ -101,7 +102,7 @@ xmu9b  UPS  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmu10  UPD  UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu11  PG   UPD  VIN  VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* bleed of about 60 nA on UPD
+* bleed of about 80 nA on UPD
 * Ends the pull-up with the overshoot, where its diode alone would hold it on
 * for microseconds. It is mirrored from NBIAS, because a fixed PMOS from VIN
 * is strong at fast_hot and there left the sink alone to end the overshoot.
@@ -110,8 +111,7 @@ xmbp   UPB  UPB  VIN  VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xmub   UPD  UPB  VIN  VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * overshoot sink from VOUT on the same decision
-* About 0.06 mA at 2% above target and 0.38 mA at 5% above (extracted, tt,
-* model bench), still rising beyond.
+* About 1.3 mA at 15% above target (extracted, tt, model bench).
 * A sink alone is fought through Cc, but with PG pulled up at the same time the
 * pass device stays off while the sink takes the overshoot away. On the
 * extracted core the 0.1 mA wake-up at slow_cold took 5.16 us with 12 fingers
