@@ -16,14 +16,14 @@ Large events are handled by steering stages that are off near balance, so they
 leave the loop gain alone. One weak-inversion steering pair drives a fine boost
 (from about 1.3% below target) and a coarse boost (from about 3.5% below)
 through two threshold sinks, and both add tail current while VOUT is low. An
-overshoot detector (from about 1.4% above target) adds tail current, pulls PG up
-directly through a bounded path and sinks current from VOUT (about 0.38 mA at
-5% above target). Every knee stays at least 0.2% of VOUT away from the loop's balance at
-3 sigma of mismatch. During a wake-up a timer adds a window tail for about
-10 us, and at its end the boost mirror is cut and the timer latched. A VIN
-lockout holds the regulator in its EN-low state until VIN passes about
-1.686 V, so a supply ramp with EN high becomes an ordinary wake-up, and while
-it does ENIB holds both boosts off.
+overshoot detector (from about 1.4% above target) adds tail current, pulls PG
+up through a path bounded at about 5 uA and sinks current from VOUT (about
+1.3 mA at 15% above target). Every knee stays at least 0.2% of VOUT away from
+the loop's balance at 3 sigma of mismatch. During a wake-up a timer adds a
+window tail for about 10 us, and at its end the boost mirror is cut and the
+timer latched. A VIN lockout holds the regulator in its EN-low state until VIN
+passes about 1.686 V, so a supply ramp with EN high becomes an ordinary
+wake-up, and while it does ENIB holds both boosts off.
 
 A Verilog-A model (model/vilmo.va, for OpenVAF) has the same ports and runs
 whole wake, step and sleep sequences. Its parameters are fitted at each corner
