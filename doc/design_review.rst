@@ -302,9 +302,8 @@ listed in the following table with what was done about each.
        lockout threshold) NBIAS stays alive, so the fine and coarse boosts
        pull PG against its clamp and the supply draws 87 to 88 uA at fast_hot.
      - medium
-     - Stated in the datasheet as the current below the lockout threshold.
-       Killing FBG and CBG from ENIB needs a port of the drawn amplifier and
-       is not built.
+     - The amplifier now has an ENIB port that holds both boosts off (finding
+       22 of section 5).
    * - Second operating point
      - None found by hand. The lockout released normally on a slow ramp.
      - low
