@@ -358,8 +358,10 @@ the README, with the run that made them.
      - One weak-inversion pair drives both boosts through two threshold
        sinks, with a longer mirror and pair (note 33), and the detector's tail
        and threshold are 4 um long. The knees are taken from the loop's own
-       balance, and the input pair is four times its former area (note 38).
-       Every knee stays at least 0.2% from balance at 3 sigma.
+       balance, and the input pair is twice its former area (note 38).
+       Every knee stays at least 0.2% from balance at 3 sigma. The detector's
+       far edge reaches 3.02% against the row's 3% and stands in
+       signoff/pending.
      - The knees bench, rows fine_knee, coarse_knee and detector_knee (mean
        and 3 sigma of 30 samples at each corner), and
        phase_margin_mismatch. The phase margin at 50 uA with a knee at its

@@ -9,7 +9,7 @@ Each note below records a failure that a simulation showed while the regulator
 was built, its cause and the fix that is now in the netlists. The figures come
 from ``signoff sim`` runs of one bench at the corner named, on the schematic
 unless a note names the extracted core (notes 11 to 24 belong to the second
-stage, in which the core was drawn, and notes 32 to 38 to the amplifier change
+stage, in which the core was drawn, and notes 32 to 40 to the amplifier change
 that followed the review of the drawn regulator).
 
 1 Wake-Up Overshoot With a Switching Boost
@@ -454,7 +454,34 @@ amplifier of that sample settled 0.52 to 0.62% above VREF, while its detector
 knee stood about 0.8% above VREF, so the overshoot sink and pull-up conducted
 at the loop's own operating point and added their gain to it. Moving the
 detector knee out alone left the same sample at -13 deg at tt. An input pair of
-four fingers of 10 by 2 um a side, four times the area of the 20 by 1 um pair
-at the same W/L, reduces the amplifier's offset, and the margin at 50 uA is
-then 58.4 deg at least over the 30 samples at each corner (loop bench,
-extracted core).
+four fingers of 10 by 2 um a side, four times the area at the same W/L, gave
+58.4 deg at least over the 30 samples at each corner (loop bench, extracted
+core), but the larger gate load on FB slowed the detector, and the 0.1 mA
+wake-up overshoot over mismatch rose from 4.81% to 6.08% (41 of 180 samples
+at slow_cold over 5%). The pair is now four fingers of 10 by 1 um, twice the
+former area, which keeps every sample's margin above 45 deg (row
+phase_margin_mismatch) and leaves the overshoot at 5.79% (signoff/pending).
+
+39 Open-Loop Operating Point of the Budget Bench
+------------------------------------------------
+
+With the new amplifier the open-loop operating point of the budget bench
+failed gmin and source stepping at tt and 1 mA, and the transient fallback
+settled with VOUT at 1.797 V, so the bench stopped. Added guesses for VOUT, FB
+and PG alone moved the failure to 5 mA, then to slow_cold and 50 uA. The
+timer now is tied to VIN through 1 MOhm, as in the loop bench, and the steering
+nodes and the timer latch get guesses at their resting state, and the
+operating point then converges directly at every load and corner.
+
+40 Planted Bias Fault Without a Model Figure
+--------------------------------------------
+
+With the new amplifier the planted bias-diode fault (a tenfold diode) was not
+caught, because the model bench gave no figure. First the amplifier fit of the
+faulty block ran past 2,000, and then 10,000, evaluations with its residual
+already settled (worst 0.32 uA of 4.7 uA), because the default tolerance of
+1e-8 kept it crawling. With a tolerance of 1e-6 it stops after 27 evaluations
+at the same residual. The fitted model then woke too slowly to settle within
+the 22 us record of the wake bench, and the measurement refused it. The
+model's wake-up now runs for 62 us, and under the fault it takes 22.3 to
+24.1 us, which row model_wake catches.

@@ -493,7 +493,7 @@ def draw_ea(layout):
     canvas = Canvas(layout, "vilmo_ea")
     # Row-end dummies tie gate, source and drain to one net, which LVS drops.
     n_tiers = [
-        # xmfa5 beside xmfth, diodes xmfd xmcd, xmud beside xmuk, xmu9 and its bound xmu9b, kills xmfk xmck
+        # xmfa5 beside xmfth, diodes xmfd xmcd, xmud beside xmuk, xmu9 and xmu9b, kills xmfk xmck
         (8.0, [(0.0, 8.0, 4.0, ["VSS", "FTAIL", "VSS"], ["NBIAS"] * 2),
                (1.0, 4.44, 4.0, ["VSS", "FBG", "VSS"], ["NBIAS"] * 2),
                (1.0, 2.0, 1.0, ["FBG", "VSS", "CBG"], ["FBG", "CBG"]),

@@ -45,8 +45,9 @@ xmfa3  FSP  FSP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd
 * fine boost, from about 1.3% below the loop's balance
 * Its knee stays within 0.38 and 2.36% below balance at 3 sigma over the
 * corners (row fine_knee), so little band is left outside 1% where only the
-* tail slews Cc. The 6x output adds 7 to 10 uA. A larger one left more ramp current
-* at arrival and raised the 0.1 mA wake-up overshoot past 5% over mismatch.
+* tail slews Cc. The 6x output adds 7 to 10 uA. A larger one left more ramp
+* current at arrival and raised the 0.1 mA wake-up overshoot past 5% over
+* mismatch.
 * The diodes of both boosts are 2 um wide, because at 1 um the narrow-width
 * shift doubled their output at slow_cold against fast_hot (VILMO Design
 * Notes, section 37).

@@ -216,10 +216,9 @@ def bench():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vilmo.knees")
     parser.add_argument("command", choices=("bench",))
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
-        if args.command == "bench":
-            bench()
+        bench()
         return 0
     except (BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
