@@ -39,12 +39,13 @@ ROLES = {
     "sink":      ("ubg",  ("vout", "vss")),
 }
 
-# Boosts act below balance, the detector above it.
+# Boosts act below balance, the detector and the VOUT sink above it.
 #   stage         direction
 KNEES = {
     "fine":       -1,
     "coarse":     -1,
     "detector":   +1,
+    "sink":       +1,
 }
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -196,19 +197,17 @@ def bench():
             failed.append(name)
             found = None
         stages.append(Stage(name, len(roles[name]), found, balance_value(offset, current)))
-    sink = Stage("sink", len(roles["sink"]), None, balance_value(offset, role_current(columns, roles["sink"])))
 
     for stage in stages:
         if stage.knee is not None:
             print(f"{stage.name}_knee_pct = {stage.knee:.4f}")
-    for stage in stages + [sink]:
+    for stage in stages:
         print(f"{stage.name}_balance_ua = {stage.balance * 1e6:.4g}")
 
-    print(f"\nSteering stages, knee at {THRESHOLD * 1e6:g} uA into TAIL, sink from VOUT")
+    print(f"\nSteering stages, knee at {THRESHOLD * 1e6:g} uA into TAIL or from VOUT")
     print_rows(("stage", "knee", "at balance", "groups"),
                [(stage.name, "none" if stage.knee is None else f"{stage.knee:+.3f}%",
-                 f"{stage.balance * 1e6:.3g} uA", stage.groups) for stage in stages]
-               + [(sink.name, "", f"{sink.balance * 1e6:.3g} uA", sink.groups)], sys.stdout)
+                 f"{stage.balance * 1e6:.3g} uA", stage.groups) for stage in stages], sys.stdout)
     if failed:
         raise BenchError(f"no knee for the {' and '.join(failed)} stage")
 
