@@ -74,12 +74,12 @@ RECORD_CORNERS := tt slow_cold fast_hot
 
 records: venv extracted model
 	-@for corner in $(RECORD_CORNERS); do \
-	  signoff sim signoff/vilmo.toml model --corner $$corner --out build/records/model_$$corner; \
+	  signoff sim signoff/vilmo.toml model --corner $$corner -j 2 --out build/records/model_$$corner; \
 	  run=build/records/model_$$corner/spec/model/$$corner; \
 	  $(PYTHON) -m vilmo.records run --header $$run/header.spice --card $$run/vilmo_model.lib \
 	    --corner $$corner --cycles 1000 --seed 1 --folder build/records/$$corner; done
 	@$(PYTHON) -m vilmo.records report $(addprefix build/records/,$(RECORD_CORNERS)) \
-	  --run "make records on commit $$(git rev-parse --short HEAD)" > build/records.md; \
+	  --run "make records" --commit $$(git rev-parse --short HEAD) > build/records.md; \
 	  status=$$?; cp build/records.md doc/records.md; exit $$status
 
 pending:

@@ -2,6 +2,7 @@
 # test_blocks.py   block fits of the behavioural model, known answers
 # ---------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,12 @@ from vilmo.budget import BenchError, Environment
 CASES = Path(__file__).resolve().parent / "cases"
 SEED  = 7
 
-VIN      = 1.80
-PG_HELD  = VIN - blocks.PG_BELOW_VIN
-UT       = blocks.thermal_voltage(27.0)
+VIN          = 1.80
+PG_HELD      = VIN - 0.75
+UT           = blocks.thermal_voltage(27.0)
+FB_SWEEP     = (-0.20, 0.15, 1e-3)     # V about VREF, as block_amplifier.sp sweeps it
+BOOST_START  = 1e-6
+BOOST_EDGE   = 100e-9
 
 # ---------------------------------------------------------------------------
 # Known amplifier and pass stage
@@ -57,7 +61,7 @@ def noise(size, scale):
 
 def fb_sweep():
     # vid rising, as the bench hands it over
-    low, high, increment = blocks.FB_SWEEP
+    low, high, increment = FB_SWEEP
     return np.round(np.arange(-high, -low + increment / 2, increment), 6)
 
 
@@ -314,7 +318,7 @@ def test_sink_fit_refuses(case):
 
 def boost_record(lag=80e-9, rise=28e-6):
     time = np.arange(0.0, 4e-6, 1e-9)
-    start = blocks.BOOST_START + blocks.BOOST_EDGE / 2
+    start = BOOST_START + BOOST_EDGE / 2
     current = 0.1e-6 + rise * (1.0 - np.exp(-np.clip(time - start, 0.0, None) / lag))
     return time, current
 
@@ -322,7 +326,7 @@ def boost_record(lag=80e-9, rise=28e-6):
 def test_boost_time():
     for lag in (40e-9, 80e-9, 160e-9):
         time, current = boost_record(lag)
-        assert blocks.boost_time(time, current, blocks.BOOST_START, blocks.BOOST_EDGE) == pytest.approx(lag, rel=0.02)
+        assert blocks.boost_time(time, current, BOOST_START, BOOST_EDGE) == pytest.approx(lag, rel=0.02)
 
 
 @pytest.mark.parametrize("case", ["falling", "record too short", "flat", "nan"])
@@ -337,7 +341,7 @@ def test_boost_time_refuses(case):
     else:
         current[2000] = math.nan
     with pytest.raises(BenchError):
-        blocks.boost_time(time, current, blocks.BOOST_START, blocks.BOOST_EDGE)
+        blocks.boost_time(time, current, BOOST_START, BOOST_EDGE)
 
 
 def test_capacitance():
@@ -427,7 +431,7 @@ def test_split_capacitance():
 # ---------------------------------------------------------------------------
 
 def test_read_record():
-    time, en, nboost = blocks.read_record(CASES / "blocks_window.txt", ("en_level", "nboost_level"))
+    time, en, nboost = blocks.read_record(CASES / "block_bias_window.txt", ("en_level", "nboost_level"))
     assert len(time) == len(en) == len(nboost) == 6
     assert time[1] == pytest.approx(9.52794765e-06)
     assert en[1] == pytest.approx(1.8)
@@ -446,22 +450,135 @@ def test_read_record_refuses(tmp_path, text):
         blocks.read_record(tmp_path / "missing.txt", ("en_level", "nboost_level"))
 
 
-def test_decks_include_the_corner_and_one_thread(tmp_path):
-    env = Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
-    decks = [blocks.divider_deck(env), blocks.bias_deck(env, VIN), blocks.amplifier_deck(env, VIN),
-             blocks.pass_deck(env, VIN), blocks.pass_ac_deck(env, VIN, [0.9, 1.0]), blocks.enable_deck(env, VIN)]
-    for text in decks:
-        lines = text.splitlines()
-        assert lines[0].startswith("VILMO block bench")
-        assert lines[1:3] == [f".include {env.header}", f".include {env.netlist}"]
-        assert "set num_threads=1" in lines
-        assert lines[-1] == ".end"
-    assert "dc vfb 0.8000 1.1500 0.001" in decks[2]
-    assert "vsupply     vin      0        dc 1.8000" in decks[2]
+def environment(tmp_path):
+    return Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("name", ["divider", "bias", "amplifier", "pass", "pass_ac", "enable"])
+def test_block_decks_take_the_corner(tmp_path, name):
+    env = environment(tmp_path)
+    levels = {f"pg_level_{k}": 1.0 for k in range(len(blocks.GM_LOADS))} if name == "pass_ac" else None
+    lines = blocks.block_deck(env, name, levels).splitlines()
+    assert lines[0].startswith("VILMO block bench")
+    assert lines[1:3] == [f".include {env.header}", f".include {env.netlist}"]
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+    assert not any(line.lower().startswith(".include") for line in lines[3:])
+    if name != "divider":
+        assert any(line.split()[:5] == ["vsupply", "vin", "0", "dc", "{vdd}"] for line in lines)
+
+
+def test_pass_levels_go_ahead_of_the_deck(tmp_path):
+    env = environment(tmp_path)
+    levels = {f"pg_level_{k}": level for k, level in enumerate((1.0979641, 1.056441, 0.912392, 0.798588))}
+    lines = blocks.block_deck(env, "pass_ac", levels).splitlines()
+    assert lines[3:7] == [".param pg_level_0 = 1.097964", ".param pg_level_1 = 1.056441",
+                          ".param pg_level_2 = 0.912392", ".param pg_level_3 = 0.798588"]
+
+
+def test_pass_ac_deck_takes_one_level_for_each_load():
+    text = (blocks.BENCHES / "block_pass_ac.sp").read_text()
+    named = sorted(set(re.findall(r"\{(pg_level_\d+)\}", text)))
+    assert named == [f"pg_level_{k}" for k in range(len(blocks.GM_LOADS))]
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "no title", "unused level", "garbled level"])
+def test_block_deck_refuses(tmp_path, monkeypatch, case):
+    monkeypatch.setattr(blocks, "BENCHES", tmp_path)
+    levels = None
+    if case == "empty":
+        (tmp_path / "block_pass_ac.sp").write_text("")
+    elif case == "no title":
+        (tmp_path / "block_pass_ac.sp").write_text("* no title\nvhold pg 0 dc {pg_level_0}\n.end\n")
+    elif case != "missing":
+        (tmp_path / "block_pass_ac.sp").write_text("title\nvhold pg 0 dc {pg_level_0}\n.end\n")
+        levels = {"pg_level_0": 1.0, "pg_level_1": 0.9} if case == "unused level" else {"pg_level_0": "x"}
+    with pytest.raises(BenchError):
+        blocks.block_deck(environment(tmp_path), "pass_ac", levels)
+
+
+def fake_ngspice(printed, records=None):
+    # writes the given records into the run folder and returns the printed figures
+    def run(folder, name, text):
+        assert text.splitlines()[1] == f".include {folder / 'header.spice'}"
+        for record, content in (records or {}).items():
+            (folder / record).write_text(content)
+        return "".join(f"{key} = {value}\n" for key, value in printed.items())
+    return run
+
+
+def test_divider_from_its_bench(tmp_path, monkeypatch):
+    printed = {"divider_vout": 1.4, "divider_fb": 1.0, "divider_current": 4.99892e-06}
+    monkeypatch.setattr(blocks, "run_ngspice", fake_ngspice(printed))
+    found = blocks.measure_divider(environment(tmp_path))
+    assert found["ratio"] == pytest.approx(1.0 / 1.4)
+    assert found["r_div"] == pytest.approx(1.4 / 4.99892e-06)
 
 
 def test_missing_printed_value_fails(tmp_path, monkeypatch):
-    env = Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
-    monkeypatch.setattr(blocks, "run_ngspice", lambda folder, name, text: "divider_fb = 1.0\n")
+    monkeypatch.setattr(blocks, "run_ngspice", fake_ngspice({"divider_vout": 1.4, "divider_fb": 1.0}))
     with pytest.raises(BenchError, match="divider_current"):
-        blocks.measure_divider(env)
+        blocks.measure_divider(environment(tmp_path))
+
+
+def enb_text(delay=300e-9):
+    lines = [" time eni_level enb_level"]
+    lines += [f" {time:.6e} {eni:.6e} {enb:.6e}" for time, eni, enb in zip(*enb_record(delay))]
+    return "\n".join(lines) + "\n"
+
+
+ENABLE_PRINTED = {"clamp_drop": 0.5, "clamp_current": 0.000269616, "discharge_level": 1.4,
+                  "discharge_current": 0.000814531}
+
+
+def test_enable_from_its_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_ngspice", fake_ngspice(ENABLE_PRINTED, {"block_enable_enb.txt": enb_text()}))
+    found = blocks.measure_enable(environment(tmp_path), VIN)
+    assert found["g_clamp"] == pytest.approx(0.000269616 / 0.5)
+    assert found["r_dis"] == pytest.approx(1.4 / 0.000814531)
+    assert found["t_enb"] == pytest.approx(300e-9, abs=3e-9)
+
+
+def test_enable_refuses_a_stale_record(tmp_path, monkeypatch):
+    # a record left by an earlier run is removed, so a run that writes none fails
+    (tmp_path / "block_enable_enb.txt").write_text(enb_text())
+    monkeypatch.setattr(blocks, "run_ngspice", fake_ngspice(ENABLE_PRINTED))
+    with pytest.raises(BenchError, match="not written"):
+        blocks.measure_enable(environment(tmp_path), VIN)
+
+
+def write_pass_record(folder, vout, vsd_step=0.1, label=None):
+    pg = np.arange(0.0, VIN + 1e-9, vsd_step)
+    current = 1e-3 * (VIN - pg) * (VIN - vout)
+    vouts = np.full(len(pg), vout) if np.ndim(vout) == 0 else vout
+    lines = [" v-sweep pass_current vout_level"]
+    lines += [f" {a:.10e} {b:.10e} {c:.10e}" for a, b, c in zip(pg, current, vouts)]
+    name = label or f"{float(np.max(vouts)):.2f}"
+    (folder / f"block_pass_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_pass_records_highest_vout_first(tmp_path):
+    for vout in (0.60, 1.40, 1.00):
+        write_pass_record(tmp_path, vout)
+    sweeps = blocks.pass_records(tmp_path, VIN)
+    assert [sweep[1][0] for sweep in sweeps] == pytest.approx([0.40, 0.80, 1.20])
+    vsg, vsd, current = sweeps[0]
+    assert vsg[0] == pytest.approx(0.0) and vsg[-1] == pytest.approx(VIN)
+    assert current[-1] == pytest.approx(1e-3 * VIN * 0.40)
+
+
+@pytest.mark.parametrize("case", ["one record", "no target", "vout moves", "vout above vin", "no vout column"])
+def test_pass_records_refuse(tmp_path, case):
+    write_pass_record(tmp_path, 1.40)
+    if case == "no target":
+        (tmp_path / "block_pass_1.40.txt").unlink()
+        write_pass_record(tmp_path, 1.20)
+        write_pass_record(tmp_path, 1.00)
+    elif case == "vout moves":
+        write_pass_record(tmp_path, np.linspace(1.0, 1.2, 19))
+    elif case == "vout above vin":
+        write_pass_record(tmp_path, 1.90)
+    elif case == "no vout column":
+        (tmp_path / "block_pass_1.00.txt").write_text(" v-sweep pass_current\n 0 1\n 1 2\n 2 3\n")
+    with pytest.raises(BenchError):
+        blocks.pass_records(tmp_path, VIN)

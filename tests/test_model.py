@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from vilmo import model
+from vilmo import blocks, model
 from vilmo.budget import BenchError
 
 DECLARED = ["i_tail", "v_lin", "c_cc", "k_rz"]
@@ -49,6 +49,13 @@ def test_card_lists_fitted_and_kept():
 def test_card_refuses_garbled_parameters(parameters):
     with pytest.raises(BenchError):
         model.model_card(parameters, DECLARED)
+
+
+def test_card_takes_every_fitted_parameter():
+    fitted = {name: 1.0 for name in blocks.PARAMETER_NAMES}
+    fitted["v_corner"] = blocks.DETECTOR_CORNER
+    card = model.model_card(fitted, model.model_parameters())
+    assert card.count("\n+ ") == len(fitted) + 1
 
 
 def test_declared_parameters_of_the_module():

@@ -386,9 +386,9 @@ def test_document_lists_failures(header, tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(records, "run_ngspice", fake_ngspice)
     records.main(run_arguments(header, tmp_path / "tt"))
-    text, failed = document([tmp_path / "tt", tmp_path / "absent"], "make records")
+    text, failed = document([tmp_path / "tt", tmp_path / "absent"], "make records", "abc1234")
     assert failed
-    assert "not from transistors" in text and "`make records`" in text
+    assert "not from transistors" in text and "`make records` on commit abc1234." in text
     assert "## 2 tt" in text and "| Cycles, failed | 4, 4 |" in text
     assert "| tt | 0 to 1 | records_000.sp failed (no convergence), see records_000.log |" in text
     assert "absent | all | no results" in text

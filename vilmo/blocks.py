@@ -2,6 +2,8 @@
 # blocks.py   block benches and fits for the behavioural model
 # ---------------------------------------------------------------------------
 import math
+import re
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -10,32 +12,15 @@ from scipy.special import expit
 
 from vilmo.budget import BenchError, printed_values, run_ngspice
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
 # ---------------------------------------------------------------------------
-# Bench conditions
+# Pass stage fit
 # ---------------------------------------------------------------------------
-VREF               = 1.000
-VOUT_HELD          = 1.40
-I_BIAS             = 1.0e-6
-PG_BELOW_VIN       = 0.75
-PG_SWEEP           = (-0.20, 0.20, 0.01)      # V about the held PG level
-FB_SWEEP           = (-0.20, 0.15, 1e-3)      # V about VREF
-C_EA_FREQUENCY     = 100e3
-BOOST_START        = 1e-6
-BOOST_EDGE         = 100e-9
-BOOST_STEP         = 0.10
-BOOST_STOP         = 4e-6
-WINDOW_START       = 1e-6
-WINDOW_STOP        = 400e-6     # ten windows, so a slow timer is still measured
-ENABLE_EDGE        = 1e-9
-PASS_VOUTS         = (1.40, 1.20, 1.00, 0.60)
-PASS_STEP          = 2e-3
+VOUT_TARGET        = 1.40
 PASS_FIT_RANGE     = (20e-6, 8e-3)
 GM_LOADS           = (50e-6, 0.1e-3, 1e-3, 5e-3)
 CAP_LOADS          = (0.1e-3, 5e-3)
-CAP_FREQUENCY      = 10e3
-PLATE_FREQUENCY    = 10.0
-CLAMP_DROP         = 0.5
-ENB_STOP           = 6e-6
 
 # ---------------------------------------------------------------------------
 # Fit limits
@@ -587,205 +572,27 @@ def split_capacitance(total, bridge):
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Decks and records
 # ---------------------------------------------------------------------------
 
-def deck(title, env, body, control):
-    return "\n".join([title, f".include {env.header}", f".include {env.netlist}", "", *body, "",
-                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control,
-                      ".endc", ".end", ""])
+def block_deck(env, name, levels=None):
+    """Committed deck of one block, the corner's header and cells after its title."""
+    path = BENCHES / f"block_{name}.sp"
+    try:
+        title, *body = path.read_text().splitlines()
+    except (OSError, ValueError):
+        raise BenchError(f"{path.name} is missing or empty") from None
+    if not title.strip() or title.lstrip().startswith(("*", ".")):
+        raise BenchError(f"{path.name} does not begin with its title line")
 
+    # A level that the deck never names would be dropped without a word.
+    levels = levels or {}
+    text = "\n".join(body)
+    if unused := [key for key in levels if not re.search(rf"\b{key}\b", text)]:
+        raise BenchError(f"{path.name} does not use {', '.join(unused)}")
+    given = [f".param {key} = {number(key, value):.6f}" for key, value in levels.items()]
+    return "\n".join([title, f".include {env.header}", f".include {env.netlist}", *given, *body, ""])
 
-def bias_lines(vin, en="vin", enib="0"):
-    # IBIAS source with compliance to VIN, so it stops while the switch is open
-    return [f"vsupply     vin      0        dc {vin:.4f}",
-            f"vmeter      isource  ibias    dc 0",
-            f"bibias      vin      isource  i = {I_BIAS:g} * tanh((v(vin) - v(isource)) / 0.05)",
-            f"xbias       vin      0        ibias  {en}  {enib}  nbias  timer  vilmo_bias"]
-
-
-def divider_deck(env):
-    return deck("VILMO block bench, feedback divider", env, [
-        f"vhold_out   vout     0        dc {VOUT_HELD:.4f}",
-        "xdiv        vout     fb       0      vilmo_divider",
-    ], [
-        "op",
-        "let divider_fb = v(fb)",
-        "let divider_current = -i(vhold_out)",
-        'echo "divider_fb = $&divider_fb"',
-        'echo "divider_current = $&divider_current"',
-    ])
-
-
-def bias_deck(env, vin):
-    # The amplifier is attached for its load on NBIAS, which sets how long NBIAS
-    # takes to come up after EN. Its inputs sit as at the start of a wake-up.
-    return deck("VILMO block bench, bias input and boost window", env, [
-        *bias_lines(vin, "en", "enib"),
-        f"venable     en       0        dc {vin:.4f} pwl(0 0 {WINDOW_START:g} 0 "
-        f"{WINDOW_START + ENABLE_EDGE:g} {vin:.4f})",
-        f"venable_b   enib     0        dc 0 pwl(0 {vin:.4f} {WINDOW_START:g} {vin:.4f} "
-        f"{WINDOW_START + ENABLE_EDGE:g} 0)",
-        f"vref_held   vref     0        dc 1.0",
-        f"vfb_held    fb       0        dc 0",
-        f"vpg_held    pg       0        dc {vin:.4f}",
-        f"vout_held   vout     0        dc 0",
-        f"xea         vin      0        vref  fb  pg  vout  nbias  timer  enib  vilmo_ea",
-    ], [
-        "op",
-        "let ibias_level = v(ibias)",
-        "let ibias_current = i(vmeter)",
-        'echo "ibias_level = $&ibias_level"',
-        'echo "ibias_current = $&ibias_current"',
-        "save en timer nbias",
-        f"tran 10n {WINDOW_STOP:g} 0 50n",
-        "let en_level = v(en)",
-        "let nboost_level = v(timer)",
-        "let nbias_level = v(nbias)",
-        "wrdata blocks_window.txt en_level nboost_level nbias_level",
-    ])
-
-
-def amplifier_deck(env, vin):
-    pg = vin - PG_BELOW_VIN
-    low, high, increment = FB_SWEEP
-    pg_low, pg_high, pg_increment = PG_SWEEP
-    fall = f"pwl(0 {VREF:.4f} {BOOST_START:g} {VREF:.4f} {BOOST_START + BOOST_EDGE:g} {VREF - BOOST_STEP:.4f})"
-    rise = f"pwl(0 {VREF:.4f} {BOOST_START:g} {VREF:.4f} {BOOST_START + BOOST_EDGE:g} {VREF + BOOST_STEP:.4f})"
-    return deck("VILMO block bench, error amplifier", env, [
-        *bias_lines(vin),
-        "",
-        "* window off and on, each on its own supply, PG and VOUT held",
-        f"vsupply_off vin_off  0        dc {vin:.4f}",
-        f"vsupply_on  vin_on   0        dc {vin:.4f}",
-        f"vref        vref     0        dc {VREF:.4f}",
-        f"vfb         fb       0        dc {VREF:.4f} {fall}",
-        "xea_off     vin_off  0  vref  fb  pg_off  out_off  nbias  0      0  vilmo_ea",
-        "xea_on      vin_on   0  vref  fb  pg_on   out_on   nbias  nbias  0  vilmo_ea",
-        f"vhold_off   pg_off   0        dc {pg:.4f} ac 1",
-        f"vhold_on    pg_on    0        dc {pg:.4f}",
-        f"vout_off    out_off  0        dc {VOUT_HELD:.4f}",
-        f"vout_on     out_on   0        dc {VOUT_HELD:.4f}",
-        "",
-        "* overshoot detector, a copy of its own with FB stepping up",
-        f"vsupply_up  vin_up   0        dc {vin:.4f}",
-        f"vfb_up      fb_up    0        dc {VREF:.4f} {rise}",
-        "xea_up      vin_up   0  vref  fb_up  pg_up  out_up  nbias  0      0  vilmo_ea",
-        f"vhold_up    pg_up    0        dc {pg:.4f}",
-        f"vout_up     out_up   0        dc {VOUT_HELD:.4f}",
-    ], [
-        "op",
-        "let supply_off = -i(vsupply_off)",
-        "let supply_on = -i(vsupply_on)",
-        "let balance_off = -i(vhold_off)",
-        "let balance_on = -i(vhold_on)",
-        *[f'echo "{name} = $&{name}"' for name in ("supply_off", "supply_on", "balance_off", "balance_on")],
-        "",
-        f"dc vfb {VREF + low:.4f} {VREF + high:.4f} {increment:g}",
-        "let current_off = -i(vhold_off)",
-        "let current_on = -i(vhold_on)",
-        "let sink_current = -i(vout_off)",
-        "wrdata blocks_amplifier_fb.txt current_off current_on sink_current",
-        "",
-        f"dc vhold_off {pg + pg_low:.4f} {pg + pg_high:.4f} {pg_increment:g}",
-        "let current_off = -i(vhold_off)",
-        "wrdata blocks_amplifier_pg.txt current_off",
-        "",
-        f"ac lin 1 {C_EA_FREQUENCY:g} {C_EA_FREQUENCY:g}",
-        "let c_ea_current = imag(-i(vhold_off))",
-        'echo "c_ea_current = $&c_ea_current"',
-        "",
-        "save vhold_off#branch vhold_up#branch",
-        f"tran 1n {BOOST_STOP:g} 0 1n",
-        "let current_off = -i(vhold_off)",
-        "let current_up = i(vhold_up)",
-        "wrdata blocks_amplifier_boost.txt current_off current_up",
-    ])
-
-
-def pass_deck(env, vin):
-    control = []
-    for k, vout in enumerate(PASS_VOUTS):
-        control += [f"alter vhold_out dc = {vout:.4f}",
-                    f"dc vhold_pg 0 {vin:.4f} {PASS_STEP:g}",
-                    "let pass_current = i(vhold_out)",
-                    f"wrdata blocks_pass_{k}.txt pass_current"]
-    return deck("VILMO block bench, pass stage DC", env, [
-        *bias_lines(vin),
-        "venb        enb      0        dc 0",
-        "xpass       vin  0  pg  vout  nbias  enb  vilmo_pass",
-        f"vhold_pg    pg       0        dc {vin - 1.0:.4f}",
-        f"vhold_out   vout     0        dc {VOUT_HELD:.4f}",
-    ], control)
-
-
-def pass_ac_deck(env, vin, levels):
-    # PG capacitance, Miller capacitance and Rz at each held PG level
-    control = []
-    for k, level in enumerate(levels):
-        control += [f"alter vhold_pg dc = {level:.6f}",
-                    "op",
-                    f"let current_{k} = i(vhold_out)",
-                    f'echo "current_{k} = $&current_{k}"',
-                    "alter vhold_pg acmag = 1",
-                    f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-                    f"let pg_{k} = imag(-i(vhold_pg))",
-                    f'echo "pg_{k} = $&pg_{k}"',
-                    "alter vhold_pg acmag = 0",
-                    "alter vhold_out acmag = 1",
-                    f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-                    f"let bridge_{k} = imag(i(vhold_pg))",
-                    f'echo "bridge_{k} = $&bridge_{k}"',
-                    "alter vhold_out acmag = 0",
-                    "alter iplate acmag = 1",
-                    f"ac lin 1 {PLATE_FREQUENCY:g} {PLATE_FREQUENCY:g}",
-                    f"let rz_{k} = real(v(xpass.cz) - v(vout))",
-                    f'echo "rz_{k} = $&rz_{k}"',
-                    "alter iplate acmag = 0"]
-
-    # Rz with the pass device off, where Mz rests on the floor current of its diode
-    control += [f"alter vhold_pg dc = {vin:.6f}",
-                "op",
-                "alter iplate acmag = 1",
-                f"ac lin 1 {PLATE_FREQUENCY:g} {PLATE_FREQUENCY:g}",
-                "let rz_off = real(v(xpass.cz) - v(vout))",
-                'echo "rz_off = $&rz_off"',
-                "alter iplate acmag = 0"]
-    return deck("VILMO block bench, pass stage AC", env, [
-        *bias_lines(vin),
-        "venb        enb      0        dc 0",
-        "xpass       vin  0  pg  vout  nbias  enb  vilmo_pass",
-        f"vhold_pg    pg       0        dc {levels[0]:.6f} ac 0",
-        f"vhold_out   vout     0        dc {VOUT_HELD:.4f} ac 0",
-        "iplate      vout     xpass.cz dc 0 ac 0",
-    ], control)
-
-
-def enable_deck(env, vin):
-    fall = f"pwl(0 {vin:.4f} {WINDOW_START:g} {vin:.4f} {WINDOW_START + ENABLE_EDGE:g} 0)"
-    return deck("VILMO block bench, enable, clamp and discharge", env, [
-        f"vsupply     vin      0        dc {vin:.4f}",
-        f"veni        eni      0        dc 0 {fall}",
-        f"vhold_pg    pg       0        dc {vin - CLAMP_DROP:.4f}",
-        f"vhold_out   vout     0        dc {VOUT_HELD:.4f}",
-        "xen         vin  0  eni  enb  pg  vout  vilmo_enable",
-    ], [
-        "op",
-        "let clamp_current = i(vhold_pg)",
-        "let discharge_current = -i(vhold_out)",
-        'echo "clamp_current = $&clamp_current"',
-        'echo "discharge_current = $&discharge_current"',
-        "save eni enb",
-        f"tran 1n {ENB_STOP:g} 0 2n",
-        "let eni_level = v(eni)",
-        "let enb_level = v(enb)",
-        "wrdata blocks_enb.txt eni_level enb_level",
-    ])
-
-
-# ---------------------------------------------------------------------------
-# Runs and records
-# ---------------------------------------------------------------------------
 
 def read_record(path, names):
     # wrdata with a single scale and vector names in the first line
@@ -804,12 +611,12 @@ def read_record(path, names):
     return table.T
 
 
-def simulate(env, name, text, records=(), values=()):
+def simulate(env, name, records=(), values=(), levels=None):
     for record in records:
         (env.folder / record).unlink(missing_ok=True)
-    found = printed_values(run_ngspice(env.folder, name, text))
+    found = printed_values(run_ngspice(env.folder, f"block_{name}", block_deck(env, name, levels)))
     if missing := [value for value in values if value not in found]:
-        raise BenchError(f"{name}.sp printed no {missing[0]} ({len(missing)} missing), see {name}.log")
+        raise BenchError(f"block_{name}.sp printed no {missing[0]} ({len(missing)} missing), see block_{name}.log")
     return found
 
 
@@ -823,15 +630,14 @@ def check(label, measured, fit, unit, scale):
 # ---------------------------------------------------------------------------
 
 def measure_divider(env):
-    found = simulate(env, "blocks_divider", divider_deck(env), values=("divider_fb", "divider_current"))
-    return divider_parameters(VOUT_HELD, found["divider_fb"], found["divider_current"])
+    found = simulate(env, "divider", values=("divider_vout", "divider_fb", "divider_current"))
+    return divider_parameters(found["divider_vout"], found["divider_fb"], found["divider_current"])
 
 
 def measure_bias(env, vin):
-    found = simulate(env, "blocks_bias", bias_deck(env, vin), ("blocks_window.txt",),
-                     ("ibias_level", "ibias_current"))
-    time, enable, nboost, nbias = read_record(env.folder / "blocks_window.txt",
-                                              ("en_level", "nboost_level", "nbias_level"))
+    record = "block_bias_window.txt"
+    found = simulate(env, "bias", (record,), ("ibias_level", "ibias_current"))
+    time, enable, nboost, nbias = read_record(env.folder / record, ("en_level", "nboost_level", "nbias_level"))
     return {"v_nbias": number("V(IBIAS)", found["ibias_level"]),
             "c_nbias": bias_charge(time, enable, nbias, vin, found["ibias_current"]),
             "t_window": window_time(time, enable, nboost, vin)}
@@ -847,18 +653,20 @@ def window_step(found):
 
 
 def measure_amplifier(env, vin):
-    records = ("blocks_amplifier_fb.txt", "blocks_amplifier_pg.txt", "blocks_amplifier_boost.txt")
-    found = simulate(env, "blocks_amplifier", amplifier_deck(env, vin), records,
-                     ("supply_off", "supply_on", "balance_off", "balance_on", "c_ea_current"))
+    records = ("block_amplifier_fb.txt", "block_amplifier_pg.txt", "block_amplifier_boost.txt")
+    found = simulate(env, "amplifier", records,
+                     ("vref_held", "pg_held", "boost_start", "boost_edge", "boost_step", "c_ea_frequency",
+                      "supply_off", "supply_on", "balance_off", "balance_on", "c_ea_current"))
     fb, current_off, current_on, sink = read_record(env.folder / records[0],
                                                    ("current_off", "current_on", "sink_current"))
     pg, pg_current = read_record(env.folder / records[1], ("current_off",))
     time, boost, detect = read_record(env.folder / records[2], ("current_off", "current_up"))
+    start, edge, step_size = (number(name, found[name]) for name in ("boost_start", "boost_edge", "boost_step"))
 
     # FB rises through the sweep, vid falls
-    vid = (VREF - fb)[::-1]
+    vid = (number("VREF", found["vref_held"]) - fb)[::-1]
     current_off, current_on, sink = current_off[::-1], current_on[::-1], sink[::-1]
-    pg_held = vin - PG_BELOW_VIN
+    pg_held = number("held PG", found["pg_held"])
 
     # The main tail (xm5) is a copy of the window tail (xm5w), so both take the window step.
     i_window = window_step(found)
@@ -867,9 +675,9 @@ def measure_amplifier(env, vin):
     p = fit.curves.parameters
     parameters = dict(p)
     parameters.update(sink_fit.parameters)
-    parameters["t_boost"] = boost_time(time, boost, BOOST_START, BOOST_EDGE)
-    parameters["t_detect"] = boost_time(time, detect, BOOST_START, BOOST_EDGE)
-    parameters["c_ea"] = capacitance(found["c_ea_current"], C_EA_FREQUENCY, "c_ea")
+    parameters["t_boost"] = boost_time(time, boost, start, edge)
+    parameters["t_detect"] = boost_time(time, detect, start, edge)
+    parameters["c_ea"] = capacitance(found["c_ea_current"], found["c_ea_frequency"], "c_ea")
 
     # measured against fitted
     model = lambda x, window=0.0: float(amplifier_current(x, window, p, pg_held, vin))
@@ -885,10 +693,10 @@ def measure_amplifier(env, vin):
         check("gm1 at balance, window on", fit.gm_on, slope(1.0), "uS", 1e6),
         check("I_pg at vid = 20 mV, window off", at(0.02, current_off), model(0.02), "uA", 1e6),
         check("I_pg at vid = 50 mV, window off", at(0.05, current_off), model(0.05), "uA", 1e6),
-        check(f"I_pg at vid = {BOOST_STEP * 1e3:.0f} mV, window off", at(BOOST_STEP, current_off),
-              model(BOOST_STEP), "uA", 1e6),
-        check(f"I_pg at vid = {BOOST_STEP * 1e3:.0f} mV, window on", at(BOOST_STEP, current_on),
-              model(BOOST_STEP, 1.0), "uA", 1e6),
+        check(f"I_pg at vid = {step_size * 1e3:.0f} mV, window off", at(step_size, current_off),
+              model(step_size), "uA", 1e6),
+        check(f"I_pg at vid = {step_size * 1e3:.0f} mV, window on", at(step_size, current_on),
+              model(step_size, 1.0), "uA", 1e6),
         check(f"I_pg at vid = {vid[-1] * 1e3:.0f} mV, window off", current_off[-1], model(vid[-1]), "uA", 1e6),
         check("I_pg at vid = -20 mV, window off", at(-0.02, current_off), model(-0.02), "uA", 1e6),
         check(f"I_pg at vid = {vid[0] * 1e3:.0f} mV, window off", current_off[0], model(vid[0]), "uA", 1e6),
@@ -902,18 +710,33 @@ def measure_amplifier(env, vin):
     return parameters, lines
 
 
-def measure_pass(env, vin, ut):
-    records = tuple(f"blocks_pass_{k}.txt" for k in range(len(PASS_VOUTS)))
-    simulate(env, "blocks_pass", pass_deck(env, vin), records)
+def pass_records(folder, vin):
+    """VSG, VSD and current of every VOUT record of block_pass.sp, highest VOUT first."""
     sweeps = []
-    for record, vout in zip(records, PASS_VOUTS):
-        pg, current = read_record(env.folder / record, ("pass_current",))
-        sweeps.append(((vin - pg)[::-1], np.full(len(pg), vin - vout), current[::-1]))
+    for path in sorted(folder.glob("block_pass_*.txt")):
+        pg, current, vout = read_record(path, ("pass_current", "vout_level"))
+        if np.ptp(vout) > 1e-6 or not 0.0 < vout[0] < vin:
+            raise BenchError(f"{path.name} holds VOUT from {vout.min():g} to {vout.max():g} V, "
+                             f"not one level below VIN")
+        sweeps.append(((vin - pg)[::-1], np.full(len(pg), vin - vout[0]), current[::-1]))
+    if len(sweeps) < 2:
+        raise BenchError(f"block_pass.sp wrote {len(sweeps)} VOUT records, at least 2 are needed")
+    sweeps.sort(key=lambda sweep: sweep[1][0])
+    if abs(vin - sweeps[0][1][0] - VOUT_TARGET) > 1e-3:
+        raise BenchError(f"block_pass.sp holds no sweep at VOUT = {VOUT_TARGET:.2f} V")
+    return sweeps
+
+
+def measure_pass(env, vin, ut):
+    for stale in env.folder.glob("block_pass_*.txt"):
+        stale.unlink()
+    simulate(env, "pass")
+    sweeps = pass_records(env.folder, vin)
     vsg, vsd, current = (np.concatenate(columns) for columns in zip(*sweeps))
     fit = fit_pass(vsg, vsd, current, ut)
     p = fit.parameters
 
-    # gm_p at the loads, VOUT at 1.40 V
+    # gm_p at the loads, VOUT at its target
     held_vsg, held_vsd, held_current = sweeps[0]
     levels = pass_levels(held_vsg, held_current, GM_LOADS)
     measured, fitted = pass_gm_check(held_vsg, held_vsd[0], held_current, p, ut)
@@ -924,14 +747,15 @@ def measure_pass(env, vin, ut):
 
     # capacitances and Rz at the held PG levels
     names = [f"{name}_{k}" for k in range(len(GM_LOADS)) for name in ("current", "pg", "bridge", "rz")]
-    found = simulate(env, "blocks_pass_ac", pass_ac_deck(env, vin, [vin - level for level in levels]),
-                     values=[*names, "rz_off"])
+    found = simulate(env, "pass_ac", values=["cap_frequency", *names, "rz_off"],
+                     levels={f"pg_level_{k}": vin - level for k, level in enumerate(levels)})
     for k, load in enumerate(GM_LOADS):
         if abs(found[f"current_{k}"] / load - 1.0) > LEVEL_ERROR:
             raise BenchError(f"held PG gives {found[f'current_{k}'] * 1e3:.4g} mA, not {load * 1e3:g} mA")
     picked = [GM_LOADS.index(load) for load in CAP_LOADS]
-    total = [capacitance(found[f"pg_{k}"], CAP_FREQUENCY, "PG capacitance") for k in picked]
-    bridge = [capacitance(found[f"bridge_{k}"], CAP_FREQUENCY, "Miller capacitance") for k in picked]
+    frequency = found["cap_frequency"]
+    total = [capacitance(found[f"pg_{k}"], frequency, "PG capacitance") for k in picked]
+    bridge = [capacitance(found[f"bridge_{k}"], frequency, "Miller capacitance") for k in picked]
     c_pg, c_cc = split_capacitance(total, bridge)
     rz = [number("Rz", found[f"rz_{k}"]) for k in range(len(GM_LOADS))]
     k_rz, products = nulling_factor(rz, fitted)
@@ -950,10 +774,12 @@ def measure_pass(env, vin, ut):
 
 
 def measure_enable(env, vin):
-    found = simulate(env, "blocks_enable", enable_deck(env, vin), ("blocks_enb.txt",),
-                     ("clamp_current", "discharge_current"))
-    time, eni, enb = read_record(env.folder / "blocks_enb.txt", ("eni_level", "enb_level"))
-    parameters = enable_parameters(VOUT_HELD, found["discharge_current"], CLAMP_DROP, found["clamp_current"])
+    record = "block_enable_enb.txt"
+    found = simulate(env, "enable", (record,),
+                     ("clamp_drop", "clamp_current", "discharge_level", "discharge_current"))
+    time, eni, enb = read_record(env.folder / record, ("eni_level", "enb_level"))
+    parameters = enable_parameters(found["discharge_level"], found["discharge_current"], found["clamp_drop"],
+                                   found["clamp_current"])
     parameters["t_enb"] = enb_delay(time, eni, enb, vin)
     return parameters
 

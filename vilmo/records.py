@@ -556,7 +556,7 @@ def corner_section(index, results):
     return lines + [""]
 
 
-def document(folders, run_text):
+def document(folders, run_text, commit=None):
     corners, missing = [], []
     for folder in folders:
         path = Path(folder) / "records.json"
@@ -569,7 +569,8 @@ def document(folders, run_text):
     lines = ["# VILMO Duty-Cycle Records", "",
              "These figures come from the Verilog-A model of the regulator (model/vilmo.va) in ngspice, "
              "not from transistors. The model card of each corner is named in its table, and its origin "
-             f"reads: {'; '.join(origins) or 'none'}. The records were written by `{run_text}`.", "",
+             f"reads: {'; '.join(origins) or 'none'}. The records were written by `{run_text}`"
+             f"{f' on commit {commit}' if commit else ''}.", "",
              "## 1 Records", "",
              f"Each cycle wakes the domain at a random load between {LOAD_MIN * 1e3:g} and "
              f"{LOAD_MAX * 1e3:g} mA, applies 1 to {STEPS_MAX} random load steps in the same range with "
@@ -634,11 +635,12 @@ def main(argv=None):
 
     report = commands.add_parser("report", help="results document of several corners")
     report.add_argument("folders", nargs="+", help="run folders, one for each corner")
-    report.add_argument("--run", required=True, help="the run that wrote the records, quoted in the document")
+    report.add_argument("--run", required=True, help="the command that wrote the records, quoted in the document")
+    report.add_argument("--commit", help="the commit that the records ran on")
 
     arguments = parser.parse_args(argv)
     if arguments.command == "report":
-        text, failed = document(arguments.folders, arguments.run)
+        text, failed = document(arguments.folders, arguments.run, arguments.commit)
         print(text, end="")
         return 1 if failed else 0
 
