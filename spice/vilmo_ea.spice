@@ -77,11 +77,11 @@ xmck   CBG  ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * section 22). The tail and threshold are 4 um long, which brings the spread
 * of the knee from 0.35% to 0.28% of VOUT (schematic sweep of FB, 30 samples
 * at tt). Its threshold keeps the knee 0.2% above balance at 3 sigma.
-xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua5  UTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmua3  USP  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmua4  UBG  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmua3  USP  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmua4  UBG  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmuth  UBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmud   UBG  UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu6   TAIL UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
