@@ -89,8 +89,9 @@ xmu6   TAIL UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * detector held off while the fine boost acts
 * At balance only about 0.1 uA discharges the 0.6 pF on UBG, so after an
 * overshoot the pull-up stayed on for microseconds while VOUT fell below
-* target. The fine boost's diode current, mirrored 1:1, clears UBG once VOUT
-* is about 1% low, so the detector ends as the fine boost starts.
+* target. The fine boost's diode current, mirrored at half scale (1 by 1 um
+* against the 2 by 1 um diode), clears UBG once VOUT is about 1% low, so the
+* detector ends as the fine boost starts.
 xmuk   UBG  FBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * direct PG pull-up, bounded at about 5 uA

@@ -63,6 +63,14 @@ def test_stage_on_at_balance_fails():
         knees.knee(OFFSET, np.full(OFFSET.size, 0.3e-6), -1, stage="fine")
 
 
+def test_stage_on_at_balance_has_its_knee_behind_it():
+    sink = 1e-6 * np.maximum(0.0, OFFSET + 0.5)
+    boost = 1e-6 * np.maximum(0.0, 0.4 - OFFSET)
+    for order in (slice(None), slice(None, None, -1)):
+        assert knees.knee(OFFSET[order], sink[order], +1) == pytest.approx(-0.25, abs=1e-9)
+        assert knees.knee(OFFSET[order], boost[order], -1) == pytest.approx(0.15, abs=1e-9)
+
+
 def test_broken_sweeps_fail():
     current = ramp(-0.5, 1e-6)
     with pytest.raises(budget.BenchError, match="not finite"):

@@ -120,8 +120,7 @@ def knee(offset, current, direction, threshold=THRESHOLD, stage="stage"):
     offset, current = sorted_sweep(offset, current)
     balance = float(np.interp(0.0, offset, current))
     if balance >= threshold:
-        raise BenchError(f"the {stage} stage already carries {balance * 1e6:.4g} uA at balance, "
-                         f"at or above {threshold * 1e6:g} uA")
+        return knee_behind_balance(offset, current, direction, threshold, balance, stage)
 
     # walk away from balance, starting at the interpolated balance point
     side = np.flatnonzero(offset * direction > 0.0)
@@ -134,6 +133,21 @@ def knee(offset, current, direction, threshold=THRESHOLD, stage="stage"):
         last_offset, last_current = offset[k], current[k]
     raise BenchError(f"the {stage} stage never reaches {threshold * 1e6:g} uA between balance and "
                      f"{last_offset:+.3f}% (largest {current[side].max() * 1e6:.4g} uA)")
+
+
+def knee_behind_balance(offset, current, direction, threshold, balance, stage):
+    # A stage that conducts at balance has its knee on the loop's own side, so the
+    # figure comes out with the sign opposite to its direction.
+    side = np.flatnonzero(offset * direction < 0.0)
+    side = side[::-1] if direction > 0 else side
+    last_offset, last_current = 0.0, balance
+    for k in side:
+        if current[k] < threshold:
+            share = (last_current - threshold) / (last_current - current[k])
+            return last_offset + share * (offset[k] - last_offset)
+        last_offset, last_current = offset[k], current[k]
+    raise BenchError(f"the {stage} stage already carries {balance * 1e6:.4g} uA at balance, "
+                     f"at or above {threshold * 1e6:g} uA, and never falls below it")
 
 
 # ---------------------------------------------------------------------------
