@@ -485,3 +485,75 @@ at the same residual. The fitted model then woke too slowly to settle within
 the 22 us record of the wake bench, and the measurement refused it. The
 model's wake-up now runs for 62 us, and under the fault it takes 22.3 to
 24.1 us, which row model_wake catches.
+
+41 Model Card Differing in Its Sixth Digit After the Deck Move
+---------------------------------------------------------------
+
+Once the block benches of the model bench became plain decks, the tt card
+differed from the one before in one parameter (e_coarse_lo, 0.0481317 against
+0.0481318). The decks write some numbers differently (0.85 and 0.8500 in the PG
+sweep, {1u + 100n} and 1.1e-06 in the FB step), and ngspice converts them into
+values a last bit apart, which moved the Newton solutions within their
+tolerance. With the old numbers put back in a copy the records came out
+byte-identical. The cards at slow_cold and fast_hot are identical, and no fix
+is needed.
+
+42 Block Record Not Written
+---------------------------
+
+In ``wrdata block_pass_$level.txt`` ngspice read the variable name as
+level.txt, so the pass stage deck wrote no record and the model bench stopped.
+The deck writes ``block_pass_{$level}.txt``.
+
+43 Copied Deck Giving Other Figures Outside signoff
+---------------------------------------------------
+
+A block deck rerun by hand with plain ngspice gave figures and record digits
+that differed from the bench's own run, because signoff's start-up file sets
+ngbehavior=hsa and numdgt=10. A deck is rerun by hand with
+SPICE_USERINIT_DIR set to the run's spice/ folder.
+
+44 Light-Load Wake-Up Overshoot From the Lag of FB
+--------------------------------------------------
+
+With the amplifier of commit 280f63b the 0.1 mA wake-up overshot by 5.01% at
+slow_cold and by up to 5.79% over 30 samples, and five samples at fast_hot took
+more than 5 us. FB sees about 57 kOhm of divider and the gates of the input,
+steering and detector pairs, so on the wake ramp it lagged VOUT by about 2% of
+VOUT, the boosts ran on past the target and the detector saw the overshoot
+late. A MIM capacitor across the upper string of the divider removes the lag.
+At 20 by 20 um (about 0.8 pF) the worst sample overshot by 4.85% and woke in
+4.71 us, and the worst re-wake over mismatch took 4.68 us (wake and rewake
+benches, extracted core, 30 samples at each corner, commit 920ab11). At 25 by
+25 um the boosts ended early and a slow_cold sample took 5.02 us. Phase margin
+and gain margin at 50 uA to 5 mA moved by less than 1 deg and 2 dB.
+
+45 Re-Wake After a Release Slowed by the Feed-Forward Capacitor
+---------------------------------------------------------------
+
+With the capacitor of note 44 the re-wake at 0.1 mA that follows EN falling
+20 ns after a 5 to 0.1 mA release took 5.38 us at slow_cold, against 5.18 us
+before. The re-wake starts with VOUT about 9% high and PG at VIN, VOUT falls
+only at the load's 0.1 V/us, the boosts pull PG down once VOUT is below target,
+and the dip and the small overshoot after it are left to the linear loop, whose
+time constant is about 2 us. Five changes of the overshoot detector were
+tried (rewake_release bench at slow_cold, wake bench at fast_hot and 0.1 mA
+over 11 samples, extracted core):
+
+- pair and mirror of twice the area: 5.17 us, but the 0.1 mA wake-up over
+  30 samples overshot by 5.002% at fast_hot;
+- detector diode of 1 by 4 um, so that the VOUT sink is four times stronger at
+  the same UBG current: 4.55 us, but the 0.1 mA wake-up at fast_hot took
+  4.89 us and the wake-up with a late 5 mA release 6.83 us, because the sink
+  pulled VOUT below the band; at 1 by 2 um the fast_hot wake-up took 5.32 us;
+- detector output to the tail of 48 times its diode: 5.38 us and slower
+  wake-ups at every corner;
+- the pair alone doubled: 5.44 us;
+- the mirror alone at 8, 12, 16 and 24 um by 4 um a side: 5.22, 5.19, 5.12
+  and 4.97 us, with the 11-sample overshoot at fast_hot at 4.84, 4.72, 4.74
+  and 5.10%.
+
+The larger mirror loads USP, so the detector lets go of PG more slowly once
+VOUT falls back through its knee, and the dip after the re-wake is smaller. The
+mirror is two interdigitated fingers of 8 by 4 um a side, the largest that
+keeps the light-load overshoot well inside 5%.

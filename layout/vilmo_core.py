@@ -512,7 +512,7 @@ def draw_ea(layout):
         # steering pairs xmfa1 xmfa2 and xmua1 xmua2
         (10.0, [(0.0, 10.0, 4.0, ["FTAIL", "FTAIL", "VIN", "FTAIL", "FSP", "FTAIL", "FTAIL"],
                  ["FTAIL", "FB", "FB", "VREF", "VREF", "FTAIL"]),
-                (1.0, 10.0, 2.0, ["UTAIL", "UTAIL", "USP", "UTAIL", "VIN", "UTAIL", "UTAIL"],
+                (1.0, 5.0, 2.0, ["UTAIL", "UTAIL", "USP", "UTAIL", "VIN", "UTAIL", "UTAIL"],
                  ["UTAIL", "FB", "FB", "VREF", "VREF", "UTAIL"])],
          [("FB", LINE), ("VREF", LINE), ("VIN", LINE), ("FTAIL", LINE), ("FSP", LINE), ("USP", LINE),
           ("UTAIL", LINE)]),
@@ -535,7 +535,7 @@ def draw_ea(layout):
         # boost mirror xmfa3 with its outputs xmfa4 and xmca4, detector mirror xmua3 xmua4,
         # bleed mirror xmbp xmub
         (8.0, [(0.0, 8.0, 4.0, ["FBG", "VIN", "FSP", "VIN", "CBG", "VIN", "FBG"], ["FSP"] * 6),
-               (1.0, 8.0, 4.0, ["USP", "VIN", "UBG"], ["USP"] * 2),
+               (1.0, 8.0, 4.0, ["UBG", "VIN", "USP", "VIN", "UBG"], ["USP"] * 4),
                (1.0, 1.0, 4.0, ["UPB", "VIN", "UPD"], ["UPB"] * 2)],
          [("FSP", LINE), ("FBG", LINE), ("USP", LINE), ("UBG", LINE), ("CBG", LINE), ("UPB", LINE),
           ("UPD", LINE)]),

@@ -72,16 +72,17 @@ xmck   CBG  ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * overshoot detector, from about 1.4% above balance
 * Mirror image of the fine boost, with the FB side mirrored. Its excess over the
-* threshold sink sets UBG, which joins TAIL here. The pair and mirror stay
-* small, because larger ones slowed the detector (VILMO Design Notes,
-* section 22). The tail and threshold are 4 um long, which brings the spread
-* of the knee from 0.35% to 0.28% of VOUT (schematic sweep of FB, 30 samples
-* at tt). Its threshold keeps the knee 0.2% above balance at 3 sigma.
-xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* threshold sink sets UBG, which joins TAIL here. The pair stays small,
+* because a larger one slowed the detector (VILMO Design Notes, section 22).
+* The mirror is two interdigitated fingers of 8 by 4 um a side. It narrows the
+* knee's spread, and its slower USP node lets go of PG more gently after a
+* re-wake that starts above target (section 45). The tail and threshold are
+* 4 um long for the same spread.
+xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua5  UTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmua3  USP  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmua4  UBG  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmua3  USP  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmua4  UBG  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmuth  UBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmud   UBG  UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu6   TAIL UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
