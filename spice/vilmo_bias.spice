@@ -44,7 +44,16 @@ xmk3   NBOOST TC  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmt1   TCB   TC   VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmt2   TCB   TC   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkp   TC    TCB  VIN  VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms1   PBS   TCB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1   PBS   TCB  PBR  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mirror cut while locked out
+* Below the lockout threshold ENIB holds NBOOST and TC down, and the mirror
+* would feed its 2 uA into the kill devices. A switch in series with the
+* end-of-window switch, driven by RUN, the complement of ENIB, cuts the branch
+* until the lockout releases.
+xms2   PBR   RUN  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr1   RUN   ENIB VIN  VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2   RUN   ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 cwnb   NBIAS  VSS 50f
