@@ -77,8 +77,9 @@ xmck   CBG  ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * The mirror is two interdigitated fingers of 8 by 4 um a side. It narrows the
 * knee's spread, and its slower USP node lets go of PG more gently after a
 * re-wake that starts above target (section 45). The tail and threshold are
-* 4 um long for the same spread. The threshold is 2% above the mirrored half
-* tail, so that the VOUT sink, which starts where UBG starts, stays 0.3% clear
+* 4 um long for the same spread. The threshold sinks 1.15 uA, 15% above the
+* half tail that the mirror gives at balance, so that the VOUT sink, which
+* starts where UBG starts, stays 0.3% clear
 * of balance at 3 sigma at slow_cold while the detector's far edge stays
 * inside 3% at fast_hot (knees bench, section 46).
 xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
