@@ -9,8 +9,9 @@ Each note below records a failure that a simulation showed while the regulator
 was built, its cause and the fix that is now in the netlists. The figures come
 from ``signoff sim`` runs of one bench at the corner named, on the schematic
 unless a note names the extracted core (notes 11 to 24 belong to the second
-stage, in which the core was drawn, and notes 32 to 40 to the amplifier change
-that followed the review of the drawn regulator).
+stage, in which the core was drawn, notes 32 to 40 to the amplifier change
+that followed the review of the drawn regulator, and notes 41 to 50 to the
+repair that followed the review of that amplifier).
 
 1 Wake-Up Overshoot With a Switching Boost
 ------------------------------------------
@@ -557,3 +558,83 @@ The larger mirror loads USP, so the detector lets go of PG more slowly once
 VOUT falls back through its knee, and the dip after the re-wake is smaller. The
 mirror is two interdigitated fingers of 8 by 4 um a side, the largest that
 keeps the light-load overshoot well inside 5%.
+
+46 VOUT Sink Conducting at Balance
+----------------------------------
+
+The knees bench, once it took the sink's knee too, showed that the sink of
+24 fingers on UBG draws 0.25 uA from VOUT where UBG starts, about 0.17% of VOUT
+inside the detector's own knee. Over 30 samples its inner edge at 3 sigma was
+0.12% at slow_cold, and one sample drew 1.1 uA at balance. With the mirror of
+note 45 the detector knee spreads by 0.22 to 0.23% (1 sigma) against 0.29 to
+0.35% before, so the whole stage can move out, and three thresholds were tried
+(knees, wake_release and rewake_release benches, extracted core):
+
+- threshold sink of 4.6 um a finger: the sink's inner edge 0.36% at
+  slow_cold and the detector's far edge 2.91% at fast_hot, both met, but the
+  later detector slowed the re-wake after a release at slow_cold from 5.13 to
+  5.26 us and the wake-up with a late 5 mA release at fast_hot from 4.82 to
+  5.16 us, both worse than with the amplifier of commit 280f63b;
+- 4.55 um: the re-wake after a release took 5.21 us;
+- 4.65 um: the detector's far edge reached 3.07% at fast_hot.
+
+The release rows must end no worse than with the amplifier of commit 280f63b,
+so the threshold stays at 4.5 um, and sink_knee and detector_knee stand in
+signoff/pending with their figures.
+
+47 Lockout Release Late on a Fast Supply Ramp
+---------------------------------------------
+
+A first cut of the quieter lockout kept the symmetric comparator with its tail
+at 1 uA and used divider units of 104 kOhm. On the 10 us supply ramp at
+slow_cold, ramp_time rose from 3.02 to 5.77 us. VIN ends at 1.70 V there, only
+13 mV above the rising threshold. The substrate capacitance of the longer
+string held the tap 1.4 us behind VIN, and the comparator output then took
+1.4 us to slew with about 8 mV of overdrive. The comparator is now a
+five-transistor amplifier whose whole 1.5 uA tail is its supply current, and
+its output rests near the tail node rather than at VSS. The divider has units
+of 78 kOhm and 0.69 um width, with about a third of the substrate capacitance
+a unit. ramp_time on the 10 us ramp is then 2.48, 3.17 and 2.31 us at tt,
+slow_cold and fast_hot (ramp bench, commit 544db95).
+
+48 Lockout Chatter at Release
+-----------------------------
+
+With the hysteresis resistor shorted at the foot of the 78 or 104 kOhm string,
+the faster comparator toggled ENI up to 35 times over 4 us at release, and the
+lockout bench read the hysteresis as about 0 mV. When ENI rises, the waking
+amplifier pulls the tap 2.8 mV below VREF within 30 ns and lifts NBIAS by about
+8 mV, while the comparator output still sits at the trip point of the lock
+flag, and the resistor step needed about a microsecond to reach the tap through
+the string. Halving NBIAS while locked cut the locked current to 10.7 uA, but
+the tail then stepped at release and the output oscillated for 4 us. The
+hysteresis now acts at the comparator output: while released, ENIB switches a
+PMOS copy of about a tenth of the diode current onto OUT. Copies 1.28 and
+0.42 um wide gave three times their drawn ratio and 7 mV, from the
+narrow-width shift, so the copy is 8 by 16 um. The hysteresis is 8.3 to
+11.7 mV over the corners, both temperatures and 180 samples, with no chatter
+(lockout bench, commit 544db95).
+
+49 Comparator Offset at a Smaller Symmetric Tail
+------------------------------------------------
+
+With the symmetric comparator's tail cut from 3.3 to 1.1 uA, the threshold
+sigma over 30 samples rose from 1.80 to 2.03 mV of VIN and left 0.6 mV of
+margin on lockout_rise and lockout_fall at tt, because the NMOS mirror moved
+towards moderate inversion. The five-transistor comparator has no second
+mirror and gives 1.42 mV (lockout bench, commit 544db95).
+
+50 EN Rising Below the Lockout Threshold
+----------------------------------------
+
+While EN is low the lockout divider's switch is open and the tap floats to VIN.
+When EN rises the comparator reads a good supply until the tap settles, so a
+VIN below the falling threshold gives a brief wake-up before the lockout
+returns. With the iq bench's fixture at a lowered supply (tt, schematic
+lockout, extracted core) VOUT peaked at 0.4 mV, 1.6 mV and 0.24 V at 1.60,
+1.65 and 1.675 V with the lockout of commit 280f63b, and peaks at 10.5 mV,
+0.12 V and 1.43 V with the present one, because the larger string settles more
+slowly. Between the two thresholds both stay released, as the hysteresis
+intends. No row covers this case, and it stands in signoff/pending as
+lockout_en_glitch. A fix needs the tap valid at the EN edge without delaying an
+ordinary wake-up.

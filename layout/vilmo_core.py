@@ -506,7 +506,7 @@ def draw_ea(layout):
         # thresholds xmcth and xmuth, detector tail xmua5, bleed reference xmbn
         (8.0, [(0.0, 5.4, 4.0, ["VSS", "CBG", "VSS"], ["NBIAS"] * 2),
                (1.0, 8.0, 4.0, ["VSS", "UTAIL", "VSS"], ["NBIAS"] * 2),
-               (1.0, 4.6, 4.0, ["VSS", "UBG", "VSS"], ["NBIAS"] * 2),
+               (1.0, 4.5, 4.0, ["VSS", "UBG", "VSS"], ["NBIAS"] * 2),
                (1.0, 1.0, 8.0, ["VSS", "UPB"], ["NBIAS"])],
          [("NBIAS", LINE), ("CBG", LINE), ("UTAIL", LINE), ("UBG", LINE), ("UPB", LINE)]),
         # steering pairs xmfa1 xmfa2 and xmua1 xmua2

@@ -77,17 +77,16 @@ xmck   CBG  ENIB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * The mirror is two interdigitated fingers of 8 by 4 um a side. It narrows the
 * knee's spread, and its slower USP node lets go of PG more gently after a
 * re-wake that starts above target (section 45). The tail and threshold are
-* 4 um long for the same spread. The threshold sinks 1.15 uA, 15% above the
-* half tail that the mirror gives at balance, so that the VOUT sink, which
-* starts where UBG starts, stays 0.3% clear
-* of balance at 3 sigma at slow_cold while the detector's far edge stays
-* inside 3% at fast_hot (knees bench, section 46).
+* 4 um long for the same spread. The threshold sinks 1.125 uA, 12.5% above
+* the half tail that the mirror gives at balance. A larger one keeps the VOUT
+* sink, which starts where UBG starts, 0.3% clear of balance at 3 sigma, but
+* delays the detector and slows the re-wake after a release (section 46).
 xmua1  USP  FB   UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua2  VIN  VREF UTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmua5  UTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmua3  USP  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmua4  UBG  USP  VIN  VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmuth  UBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=4 m=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmuth  UBG  NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmud   UBG  UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu6   TAIL UBG  VSS  VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
