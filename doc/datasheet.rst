@@ -31,11 +31,14 @@ boost (from about 1.3% below target) and a coarse boost (from about 3.5%
 below) through two threshold sinks, and both add tail current while VOUT is
 low. An overshoot detector (from about 1.4% above target) adds tail current,
 pulls PG up through a path bounded at about 5 uA and sinks current from VOUT.
-The fine boost holds the detector off. Every knee stays at least 0.2% of VOUT
-from the loop's balance at 3 sigma of mismatch. During a wake-up a timer adds a window
-tail for about 10 us, and at its end the boost mirror is cut and the timer
-latched. A VIN lockout holds the regulator in its EN-low state until VIN
-passes about 1.686 V, and holds both boosts off meanwhile.
+The fine boost holds the detector off. The boost knees stay at least 0.5% of
+VOUT from the loop's balance at 3 sigma of mismatch, the detector's knee
+0.30% and the sink's 0.12% at slow_cold. A MIM capacitor across the upper
+string of the divider keeps FB in step with VOUT on the wake ramp. During a
+wake-up a timer adds a window tail for about 10 us, and at its end the boost
+mirror is cut and the timer latched. A VIN lockout holds the regulator in its
+EN-low state until VIN passes about 1.688 V, and holds both boosts off
+meanwhile.
 
 The blocks are connected as in the following diagram.
 
@@ -60,7 +63,7 @@ Cc are drawn, and the other blocks carry estimated wire loads.
 
    Drawn core, the amplifier (scaled by 3.3) and the pass stage with Cc,
    pictured by layout/plot.py from the drawn layout. The amplifier covers
-   4,379 um² and the pass stage with Cc 30,200 um² (run of
+   4,569 um² and the pass stage with Cc 30,200 um² (run of
    signoff/vilmo_core.toml on commit 280f63b).
 
 2 Pins

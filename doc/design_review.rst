@@ -389,3 +389,78 @@ the README, with the run that made them.
      - The budget bench prints, load by load, whether pz found the loop
        pole, and the row states what the runs show.
      - The budget bench's pz figures and signoff/pending.
+
+6 Review of the Repaired Amplifier
+----------------------------------
+
+The amplifier of the repairs was reviewed after it landed, with its benches,
+notes and pending list read beside 30 samples of the knees bench at each
+corner. The four findings are listed in the following table with the fix now
+in the circuit and the rows that cover each. Their figures are in the results
+table of the README, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Rows wake_overshoot, wake_overshoot_mismatch, wake_mismatch and
+       rewake_mismatch, met before the amplifier change, stood in
+       signoff/pending (5.01%, 5.79%, 5.23 us and 5.17 us).
+     - high
+     - FB lagged the wake ramp by about 2% of VOUT behind the 57 kOhm of the
+       divider. A MIM capacitor of about 0.8 pF across the upper string
+       removes the lag, and the detector mirror is two interdigitated
+       fingers of 8 by 4 um a side (design notes 44 and 45). The four rows
+       are met again and have left signoff/pending.
+     - Rows wake_overshoot, wake_overshoot_mismatch, wake_mismatch,
+       rewake_mismatch, wake_time and phase_margin_mismatch (wake, rewake
+       and loop benches, every corner, 30 samples). The crossings are in
+       VILMO at the Crossings and signoff/pending.
+   * - 31
+     - Three project bounds were looser than the repair asked (ground current
+       30 uA, locked current 30 uA, knees 0.15% from balance).
+     - high
+     - The rows carry 25 uA, 20 uA and 0.3%. The lockout comparator is a
+       five-transistor amplifier on a 1.5 uA tail, its divider draws
+       0.85 uA, and ENIB cuts the boost mirror while locked out (design notes
+       47 to 49). The detector's inner edge is 0.297% at slow_cold against
+       0.3%, and a threshold that meets it slows the release rows (design
+       note 46), so detector_knee stands in signoff/pending.
+     - Rows ground_current_design, locked_current, fine_knee and
+       detector_knee.
+   * - 32
+     - The VOUT sink starts before its detector's knee and reaches balance at
+       3 sigma, and no row held it.
+     - medium
+     - The knees bench prints the sink's knee, and a stage that conducts at
+       balance reports its knee behind balance instead of failing. The
+       detector mirror narrows the spread of both knees from 0.29 to 0.35% to
+       0.22 to 0.23% (1 sigma). The sink still starts where UBG starts, about
+       0.17% inside the detector's knee, at 0.12% at 3 sigma at slow_cold,
+       and stands in signoff/pending (design note 46). The comment on xmuk
+       gives the half-scale ratio that is drawn.
+     - Row sink_knee (knees bench, 30 samples at every corner).
+   * - 33
+     - The model's block benches were Python strings, and the duty-cycle
+       records belonged to the model of commit 13dce08.
+     - medium
+     - Each block bench is a plain deck under benches/ (block_divider,
+       block_bias, block_amplifier, block_pass, block_pass_ac,
+       block_enable), which the model bench fills with the run's header and
+       netlist; vilmo/blocks.py keeps the fits (design notes 41 to 43).
+       ``make records`` was run on the present model.
+     - Rows model_undershoot and model_wake, the bias_diode_wide fault, and
+       VILMO Duty-Cycle Records.
+
+A release late in the wake ramp and a re-wake just after a release (finding
+20) end no worse than with the amplifier of commit 280f63b, and the rows
+that still miss stand in signoff/pending with their figures. The quieter
+lockout brought one new case, EN rising while VIN lies just below the
+falling threshold, which wakes the domain briefly (design note 50). No row
+covers it yet, and it stands in signoff/pending.

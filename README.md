@@ -18,12 +18,16 @@ leave the loop gain alone. One weak-inversion steering pair drives a fine boost
 through two threshold sinks, and both add tail current while VOUT is low. An
 overshoot detector (from about 1.4% above target) adds tail current, pulls PG
 up through a path bounded at about 5 uA and sinks current from VOUT (about
-1.3 mA at 15% above target). Every knee stays at least 0.2% of VOUT away from
-the loop's balance at 3 sigma of mismatch. During a wake-up a timer adds a
-window tail for about 10 us, and at its end the boost mirror is cut and the
-timer latched. A VIN lockout holds the regulator in its EN-low state until VIN
-passes about 1.686 V, so a supply ramp with EN high becomes an ordinary
-wake-up, and while it does ENIB holds both boosts off.
+1.3 mA at 15% above target). The boost knees stay at least 0.5% of VOUT away
+from the loop's balance at 3 sigma of mismatch, while the detector's knee comes
+to 0.30% and the sink's to 0.12% at slow_cold (signoff/pending). A MIM
+capacitor across the upper string of the divider keeps FB in step with VOUT on
+the wake ramp, so the boosts end where VOUT arrives. During a wake-up a timer
+adds a window tail for about 10 us, and at its end the boost mirror is cut and
+the timer latched. A VIN lockout holds the regulator in its EN-low state until
+VIN passes about 1.688 V, so a supply ramp with EN high becomes an ordinary
+wake-up, and while it does ENIB holds both boosts off and cuts the boost
+mirror.
 
 A Verilog-A model (model/vilmo.va, for OpenVAF) has the same ports and runs
 whole wake, step and sleep sequences. Its parameters are fitted at each corner
@@ -63,7 +67,7 @@ pfet_01v8, res_high_po and cap_mim_m3_1. The undrawn blocks carry estimated wire
 loads as explicit capacitors.
 
 The drawn core is shown below (doc/vilmo_core.png, written by layout/plot.py).
-The amplifier is scaled by 3.3. It covers 4,379 um^2 and the pass stage with Cc
+The amplifier is scaled by 3.3. It covers 4,569 um^2 and the pass stage with Cc
 30,200 um^2 (signoff/vilmo_core.toml run of commit 280f63b).
 
 ![Drawn core](doc/vilmo_core.png)
