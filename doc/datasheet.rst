@@ -64,7 +64,7 @@ Cc are drawn, and the other blocks carry estimated wire loads.
    Drawn core, the amplifier (scaled by 3.3) and the pass stage with Cc,
    pictured by layout/plot.py from the drawn layout. The amplifier covers
    4,569 um² and the pass stage with Cc 30,200 um² (run of
-   signoff/vilmo_core.toml on commit 280f63b).
+   signoff/vilmo_core.toml on commit 044b7cf).
 
 2 Pins
 ------
@@ -149,7 +149,7 @@ conditions name others. The status column marks a figure that is not met.
 ----------------------------
 
 The curves are drawn by ``python3 -m vilmo.plots`` from the records that the
-run of section 3 (signoff/vilmo.toml on commit 280f63b) left in its run folder.
+run of section 3 (signoff/vilmo.toml on commit 044b7cf) left in its run folder.
 
 .. include:: plots/figures.rst
 
@@ -208,7 +208,7 @@ re-wake into a partly discharged domain gets the full boost window.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The lockout compares a res_high_po divider of VIN with VREF. Below its rising
-threshold of about 1.686 V the regulator stays in its EN-low state whatever EN
+threshold of about 1.688 V the regulator stays in its EN-low state whatever EN
 is, so a supply ramp with EN tied high becomes an ordinary wake-up. VIN must
 fall about 10 mV below the rising threshold before the lockout returns. While
 VIN is below the threshold with EN high, the internal complement of the enable
@@ -332,12 +332,12 @@ The model's overshoot is 19 to 22% short of the transistors', because the
 mirror and the detector's own nodes are not modelled. Its wake-up is 0.3 to
 0.8 us faster than the transistors', which is the order of the gap that the
 pull-up and the steering nodes of the present amplifier add. Its settled VOUT lies up
-to 0.73% from target at fast_hot in the records, against at most 0.36% for the
+to 0.99% from target at fast_hot in the records, against at most 0.28% for the
 transistors over the duty cycle (row function_corners), from the fitted output
 resistance and offset of the amplifier. With a bias diode entered ten
 times too wide (a planted fault), the fitted model's wake-up at 1 mA takes 22.3
 to 24.1 us, and row model_wake catches it (faults check of the run on commit
-280f63b).
+044b7cf).
 
 The long duty-cycle records run on this model (VILMO Duty-Cycle Records): 1,000
 cycles of wake-up, random loads between 0.1 and 5 mA with 100 ns edges, and

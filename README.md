@@ -68,93 +68,102 @@ loads as explicit capacitors.
 
 The drawn core is shown below (doc/vilmo_core.png, written by layout/plot.py).
 The amplifier is scaled by 3.3. It covers 4,569 um^2 and the pass stage with Cc
-30,200 um^2 (signoff/vilmo_core.toml run of commit 280f63b).
+30,200 um^2 (signoff/vilmo_core.toml run of commit 044b7cf).
 
 ![Drawn core](doc/vilmo_core.png)
 
 ## 2 Results
 
 The figures in the following tables come from `signoff run signoff/vilmo.toml`
-in .ci/run on a clean clone of commit 280f63b, which ended SIGNOFF OPEN, with
-both planted circuit faults caught, in about 19 minutes for the whole of
-.ci/run on 8 cores. The amplifier and the pass stage are simulated from their
-extracted layout (Magic, capacitance only, parallel fingers merged into at
-most 16 groups by vilmo/merge.py), and the divider, bias, enable and lockout
-blocks from their schematic, which is why signoff's own table says "on the
-schematic". The rows marked "model" come from the Verilog-A model, fitted at
-each corner by the model bench. Min and Max are taken over the corners and
-parameters of each row, each set of 30 mismatch samples counted as its worst
-sample, and Typ is the tt corner where a row has a run without parameters.
-Rows whose unit is empty are ratios. The same tables are in the datasheet
-(doc/datasheet.rst, VILMO Capless LDO on SKY130), written by
-`python3 -m vilmo.characteristics --commit 280f63b`. Eleven rows are not met,
+in .ci/run on a clean clone of commit 044b7cf, which ended SIGNOFF OPEN, with
+both planted circuit faults caught. The amplifier and the pass stage are
+simulated from their extracted layout (Magic, capacitance only, parallel
+fingers merged into at most 16 groups by vilmo/merge.py), and the divider,
+bias, enable and lockout blocks from their schematic, which is why signoff's
+own table says "on the schematic". The rows marked "model" come from the
+Verilog-A model, fitted at each corner by the model bench. Min and Max are
+taken over the corners and parameters of each row, each set of 30 mismatch
+samples counted as its worst sample, and Typ is the tt corner where a row has
+a run without parameters. Rows whose unit is empty are ratios. The same tables
+are in the datasheet (doc/datasheet.rst, VILMO Capless LDO on SKY130), written
+by `python3 -m vilmo.characteristics --commit 044b7cf`. Seven rows are not met,
 one of them a stretch row, and stand in signoff/pending with their reasons.
+
+Against the run of commit 280f63b, the rows wake_overshoot,
+wake_overshoot_mismatch, wake_mismatch, rewake_mismatch and wake_release are
+met again, and the release rows that still miss are closer to their limit.
+Some margins shrank. The 1 mA wake-up takes 3.10 us at most (3.06 us before),
+the 0.1 mA wake-up 3.94 us (3.92 us) and the re-wake 4.02 us (3.90 us), because
+the boosts end earlier with FB in step with VOUT and the faster lockout
+returns ENI sooner. The shutdown current rose from 0.011 to 0.040 uA at 85 C,
+the lowest Rz gm_p over mismatch fell from 1.048 to 1.009 against its bound of
+1, and the lowest PSRR at 1 kHz from 38.70 to 38.68 dB.
 
 The rows of the specification are listed in the following table.
 
 | Row | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Origin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typical | whole duty cycle: worst VOUT error at its settled checkpoints, awake and asleep | tt only | 0.2354 | 0.2354 | 0.2354 | ≤ 2.5 | % | extracted core | met |
-| function_corners | whole duty cycle: worst VOUT error at its settled checkpoints, awake and asleep |  | 0.2191 | 0.2354 | 0.2784 | ≤ 2.5 | % | extracted core | met |
-| wake_time | EN rising to VOUT within 1% of its settled value, 1 mA load, 1 nF domain |  | 3.005 | 3.060 | 3.060 | ≤ 5 | us | extracted core | met |
-| undershoot | load step 0.1 to 5 mA, 100 ns edges |  | 228.4 | 263.9 | 298.2 | ≤ 400 | mV | extracted core | met |
-| overshoot | load step 5 to 0.1 mA, 100 ns edges |  | 180.5 | 187.0 | 203.2 | ≤ 400 | mV | extracted core | met |
-| undershoot_stretch | load step 0.1 to 5 mA, 100 ns edges |  | 228.4 | 263.9 | 298.2 | ≤ 300 | mV | extracted core | stretch, met |
-| phase_margin | loop gain phase margin at 50 uA and at 5 mA | iload 50u, 5m | 60.51 |  | 88.20 | ≥ 45 | deg | extracted core | met |
+| function_typical | whole duty cycle: worst VOUT error at its settled checkpoints, awake and asleep | tt only | 0.2352 | 0.2352 | 0.2352 | ≤ 2.5 | % | extracted core | met |
+| function_corners | whole duty cycle: worst VOUT error at its settled checkpoints, awake and asleep |  | 0.2308 | 0.2352 | 0.2781 | ≤ 2.5 | % | extracted core | met |
+| wake_time | EN rising to VOUT within 1% of its settled value, 1 mA load, 1 nF domain |  | 3.045 | 3.103 | 3.103 | ≤ 5 | us | extracted core | met |
+| undershoot | load step 0.1 to 5 mA, 100 ns edges |  | 226.6 | 262.0 | 296.3 | ≤ 400 | mV | extracted core | met |
+| overshoot | load step 5 to 0.1 mA, 100 ns edges |  | 166.8 | 184.3 | 202.8 | ≤ 400 | mV | extracted core | met |
+| undershoot_stretch | load step 0.1 to 5 mA, 100 ns edges |  | 226.6 | 262.0 | 296.3 | ≤ 300 | mV | extracted core | stretch, met |
+| phase_margin | loop gain phase margin at 50 uA and at 5 mA | iload 50u, 5m | 61.05 |  | 88.71 | ≥ 45 | deg | extracted core | met |
 | vout_accuracy | VOUT error from 1.40 V over supply, load and temperature, untrimmed | vdd 1.7, 1.95, temp -20, 85, iload 100u, 5m | 0.009214 |  | 0.3023 | ≥ -2.5, ≤ 2.5 | % | extracted core | met |
-| vout_mismatch | VOUT error from 1.40 V, mean and 3 sigma of mismatch, untrimmed | temp -20, 85, iload 100u, 5m, mean and 3 sigma of 30 samples | -0.3863 |  | 0.6975 | ≥ -2.5, ≤ 2.5 | % | extracted core | met |
-| ground_current | supply current less load current at a 0.1 mA load | tt only | 26.98 | 26.98 | 26.98 | ≤ 60 | uA | extracted core | met |
-| shutdown_current | supply current with EN low and VOUT discharged, at 85 C | temp 85 | 0.009758 |  | 0.01147 | ≤ 0.5 | uA | extracted core | met |
-| psrr_1k | VIN to VOUT rejection at 1 kHz, 5 mA load |  | 38.70 | 39.23 | 43.95 | ≥ 35 | dB | extracted core | met |
-| psrr_10k | VIN to VOUT rejection at 10 kHz, 5 mA load |  | 18.75 | 19.27 | 24.67 | ≥ 25 | dB | extracted core | stretch, unmet |
-| model_undershoot | model undershoot against the transistors on the same load step |  | -4.756 | -3.902 | -3.405 | ≥ -20, ≤ 20 | % | model | met |
-| budget_dominant_pole | zero-value time constant estimate of the dominant pole against ngspice pz, at each load |  | -0.2930 |  | 0.04100 | ≥ -30, ≤ 30 | % | extracted core | stretch, met |
+| vout_mismatch | VOUT error from 1.40 V, mean and 3 sigma of mismatch, untrimmed | temp -20, 85, iload 100u, 5m, mean and 3 sigma of 30 samples | -0.3604 |  | 0.6534 | ≥ -2.5, ≤ 2.5 | % | extracted core | met |
+| ground_current | supply current less load current at a 0.1 mA load | tt only | 22.43 | 22.43 | 22.43 | ≤ 60 | uA | extracted core | met |
+| shutdown_current | supply current with EN low and VOUT discharged, at 85 C | temp 85 | 0.03871 |  | 0.03973 | ≤ 0.5 | uA | extracted core | met |
+| psrr_1k | VIN to VOUT rejection at 1 kHz, 5 mA load |  | 38.68 | 39.14 | 39.41 | ≥ 35 | dB | extracted core | met |
+| psrr_10k | VIN to VOUT rejection at 10 kHz, 5 mA load |  | 18.73 | 19.19 | 19.45 | ≥ 25 | dB | extracted core | stretch, unmet |
+| model_undershoot | model undershoot against the transistors on the same load step |  | -4.623 | -3.912 | -2.867 | ≥ -20, ≤ 20 | % | model | met |
+| budget_dominant_pole | zero-value time constant estimate of the dominant pole against ngspice pz, at each load |  | -0.2930 |  | 0.05200 | ≥ -30, ≤ 30 | % | extracted core | stretch, met |
 
 The project's own rows are listed in the following table.
 
 | Row | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Origin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| wake_light | EN rising to VOUT within 1% of its settled value, 0.1 mA load, 1 nF domain | iload 100u | 3.801 |  | 3.923 | ≤ 5 | us | extracted core | met |
-| rz_gm | nulling resistance times pass transconductance, settled operating point | iload 50u, 100u, 1m, 5m | 1.235 |  | 2.533 | ≥ 1, ≤ 3 |  | extracted core | met |
-| rz_gm_mismatch | nulling resistance times pass transconductance, every mismatch sample | iload 50u, 100u, 1m, 5m, worst of 30 samples | 1.048 |  | 2.801 | ≥ 1, ≤ 3 |  | extracted core | met |
-| wake_plate | inner plate of Cc against VOUT during wake-up, where Mz takes over from the wake bypass | iload 100u, 1m | 2.961 |  | 44.20 | ≤ 100 | mV | extracted core | met |
-| clamp_lead | after EN falls, pass device off before the discharge switch conducts | temp 85 | 96.81 |  | 265.8 | ≥ 20, ≤ 2000 | ns | extracted core | met |
-| discharge_time | EN falling to VOUT below 35 mV, from 5 mA, 1 nF domain | temp 85 | 1.818 |  | 2.946 | ≥ 0.1, ≤ 10 | us | extracted core | met |
-| step_settle | load edge to VOUT within 1% of its final value, worst edge of the step bench |  | 1.688 | 1.925 | 2.407 | ≤ 5 | us | extracted core | met |
-| headroom | drain-source voltage of the diode-side input device, settled and inside the boost window | vdd 1.7, temp -20, 85, iload 100u, 5m | 179.9 |  | 287.3 | ≥ 100 | mV | extracted core | met |
-| startup | release from PG at TAIL and VOUT at VIN to VOUT within 1%, 5 mA | vdd 1.7, 1.8, 1.95 | 1.464 |  | 2.859 | ≤ 5 | us | extracted core | met |
-| wake_overshoot | VOUT above its settled value after EN, 0.1 and 1 mA; a project bound well inside the 400 mV that load steps may take | iload 100u, 1m | 0.03415 |  | 5.014 | ≤ 5 | % | extracted core | unmet |
-| function_mismatch | whole duty cycle, every mismatch sample | worst of 30 samples | 0.5257 |  | 0.5786 | ≤ 2.5 | % | extracted core | met |
-| wake_mismatch | EN rising to VOUT within 1%, 0.1 and 1 mA, every mismatch sample | iload 100u, 1m, worst of 30 samples | 3.433 |  | 5.233 | ≤ 5 | us | extracted core | unmet |
-| wake_overshoot_mismatch | VOUT above its settled value after EN, 0.1 and 1 mA, every mismatch sample | iload 100u, 1m, worst of 30 samples | 0.3814 |  | 5.794 | ≤ 5 | % | extracted core | unmet |
-| phase_margin_mismatch | loop gain phase margin at 50 uA, every mismatch sample | iload 50u, worst of 30 samples | 58.31 |  | 59.94 | ≥ 45 | deg | extracted core | met |
-| ground_current_mismatch | supply current less load current at 0.1 mA, every mismatch sample | tt only, worst of 30 samples | 28.65 |  | 28.65 | ≤ 60 | uA | extracted core | met |
-| gain_margin | loop gain margin at 50 uA, 0.1, 1 and 5 mA | iload 50u, 100u, 1m, 5m | 33.38 |  | 38.73 | ≥ 10 | dB | extracted core | met |
-| rewake_time | EN rising again after a sleep of 0.1 us to past the full discharge, to VOUT within 1% of its settled value | iload 100u, 1m, sleep 0.1u, 0.3u, 1u, 3u, 12u | 1.786 |  | 3.895 | ≤ 5 | us | extracted core | met |
-| rewake_mismatch | EN rising again after a short and a long sleep, to VOUT within 1%, every mismatch sample | iload 100u, 1m, sleep 0.3u, 3u, worst of 30 samples | 2.347 |  | 5.168 | ≤ 5 | us | extracted core | unmet |
-| ramp_time | supply ramp from 0 V with EN tied high, VIN at 1.70 V to VOUT within 1% of its settled value, 1 mA | ramp 10u, 100u | 2.247 |  | 13.64 | ≤ 5 | us | extracted core | unmet |
-| ramp_peak | supply ramp from 0 V with EN tied high, largest VOUT excursion above its settled value, 1 mA | ramp 10u, 100u | 0.1263 |  | 2.003 | ≤ 2.5 | % | extracted core | met |
-| lockout_rise | VIN at which the lockout releases, mean and 3 sigma of mismatch; 1.695 V leaves the 2.5 mV drop of the 0.5 Ohm grid at 5 mA and 2.5 mV of margin below the 1.70 V supply | temp -20, 85, mean and 3 sigma of 30 samples | 1.682 |  | 1.694 | ≤ 1.695 | V | extracted core | met |
-| lockout_fall | VIN at which the lockout returns, mean and 3 sigma of mismatch; above the 1.665 V at which the amplifier with its first mirror stops regulating at fs and -20 C | temp -20, 85, mean and 3 sigma of 30 samples | 1.672 |  | 1.684 | ≥ 1.67 | V | extracted core | met |
-| load_regulation | settled VOUT at 0.1 mA less VOUT at 5 mA, DC sweep; a project bound well inside the 2.5% of vout_accuracy | temp -20, 27, 85 | 2.433 |  | 3.480 | ≥ -10, ≤ 10 | mV | extracted core | met |
-| model_wake | EN rising to VOUT within 1% of its settled value on the Verilog-A model with the corner's fitted parameters, 1 mA; the records run on this model |  | 2.577 | 2.681 | 2.681 | ≤ 5 | us | model | met |
-| wake_release | EN rising to VOUT within 1% of its settled value, 1 or 5 mA falling to 0.1 mA in the last third of the wake ramp | iload 1m, 5m, release 1.7u, 2.1u, 2.5u, 2.9u | 3.789 |  | 5.055 | ≤ 5 | us | extracted core | unmet |
-| wake_release_mismatch | EN rising to VOUT within 1%, load falling to 0.1 mA late in the wake ramp, every mismatch sample | iload 1m, 5m, release 2.5u, worst of 30 samples | 4.424 |  | 5.379 | ≤ 5 | us | extracted core | unmet |
-| rewake_release | EN falling 20 to 100 ns after a 5 to 0.1 mA release, a sleep of 0.3 us, EN rising again to VOUT within 1% at 0.1 mA | lag 20n, 50n, 100n | 3.307 |  | 5.176 | ≤ 5 | us | extracted core | unmet |
-| rewake_release_mismatch | EN falling 50 ns after a 5 to 0.1 mA release, a sleep of 0.3 us, re-wake to VOUT within 1%, every mismatch sample | lag 50n, worst of 30 samples | 4.118 |  | 5.664 | ≤ 5 | us | extracted core | unmet |
-| locked_current | supply current less load current with EN high and VIN at 1.65 to 1.66 V, below the lockout threshold |  | 25.51 | 26.35 | 27.26 | ≤ 30 | uA | extracted core | met |
-| fine_knee | VOUT error at which the fine boost adds 0.25 uA to the tail, open loop, mean and 3 sigma of mismatch; clear of balance, and no band left outside 1% up to it | mean and 3 sigma of 30 samples | -2.355 |  | -0.3821 | ≥ -2.5, ≤ -0.15 | % | extracted core | met |
-| coarse_knee | VOUT error at which the coarse boost adds 0.25 uA to the tail, open loop, mean and 3 sigma of mismatch | mean and 3 sigma of 30 samples | -4.869 |  | -2.441 | ≥ -6, ≤ -1.5 | % | extracted core | met |
-| detector_knee | VOUT error at which the overshoot detector adds 0.25 uA to the tail, open loop, mean and 3 sigma of mismatch | mean and 3 sigma of 30 samples | 0.1989 |  | 3.021 | ≥ 0.15, ≤ 3 | % | extracted core | unmet |
-| ground_current_design | supply current less load current at a 0.1 mA load; a project bound well inside the 60 uA of ground_current, for current that does nothing at balance | tt only | 26.98 | 26.98 | 26.98 | ≤ 30 | uA | extracted core | met |
+| wake_light | EN rising to VOUT within 1% of its settled value, 0.1 mA load, 1 nF domain | iload 100u | 3.886 |  | 3.942 | ≤ 5 | us | extracted core | met |
+| rz_gm | nulling resistance times pass transconductance, settled operating point | iload 50u, 100u, 1m, 5m | 1.235 |  | 2.527 | ≥ 1, ≤ 3 |  | extracted core | met |
+| rz_gm_mismatch | nulling resistance times pass transconductance, every mismatch sample | iload 50u, 100u, 1m, 5m, worst of 30 samples | 1.009 |  | 2.720 | ≥ 1, ≤ 3 |  | extracted core | met |
+| wake_plate | inner plate of Cc against VOUT during wake-up, where Mz takes over from the wake bypass | iload 100u, 1m | 2.855 |  | 43.88 | ≤ 100 | mV | extracted core | met |
+| clamp_lead | after EN falls, pass device off before the discharge switch conducts | temp 85 | 96.82 |  | 265.8 | ≥ 20, ≤ 2000 | ns | extracted core | met |
+| discharge_time | EN falling to VOUT below 35 mV, from 5 mA, 1 nF domain | temp 85 | 1.809 |  | 2.927 | ≥ 0.1, ≤ 10 | us | extracted core | met |
+| step_settle | load edge to VOUT within 1% of its final value, worst edge of the step bench |  | 1.475 | 1.829 | 2.251 | ≤ 5 | us | extracted core | met |
+| headroom | drain-source voltage of the diode-side input device, settled and inside the boost window | vdd 1.7, temp -20, 85, iload 100u, 5m | 179.8 |  | 287.9 | ≥ 100 | mV | extracted core | met |
+| startup | release from PG at TAIL and VOUT at VIN to VOUT within 1%, 5 mA | vdd 1.7, 1.8, 1.95 | 1.318 |  | 2.865 | ≤ 5 | us | extracted core | met |
+| wake_overshoot | VOUT above its settled value after EN, 0.1 and 1 mA; a project bound well inside the 400 mV that load steps may take | iload 100u, 1m | 0.03117 |  | 4.352 | ≤ 5 | % | extracted core | met |
+| function_mismatch | whole duty cycle, every mismatch sample | worst of 30 samples | 0.4646 |  | 0.5664 | ≤ 2.5 | % | extracted core | met |
+| wake_mismatch | EN rising to VOUT within 1%, 0.1 and 1 mA, every mismatch sample | iload 100u, 1m, worst of 30 samples | 3.582 |  | 4.577 | ≤ 5 | us | extracted core | met |
+| wake_overshoot_mismatch | VOUT above its settled value after EN, 0.1 and 1 mA, every mismatch sample | iload 100u, 1m, worst of 30 samples | 0.04280 |  | 4.736 | ≤ 5 | % | extracted core | met |
+| phase_margin_mismatch | loop gain phase margin at 50 uA, every mismatch sample | iload 50u, worst of 30 samples | 58.89 |  | 60.00 | ≥ 45 | deg | extracted core | met |
+| ground_current_mismatch | supply current less load current at 0.1 mA, every mismatch sample | tt only, worst of 30 samples | 24.16 |  | 24.16 | ≤ 60 | uA | extracted core | met |
+| gain_margin | loop gain margin at 50 uA, 0.1, 1 and 5 mA | iload 50u, 100u, 1m, 5m | 40.25 |  | 50.16 | ≥ 10 | dB | extracted core | met |
+| rewake_time | EN rising again after a sleep of 0.1 us to past the full discharge, to VOUT within 1% of its settled value | iload 100u, 1m, sleep 0.1u, 0.3u, 1u, 3u, 12u | 1.654 |  | 4.022 | ≤ 5 | us | extracted core | met |
+| rewake_mismatch | EN rising again after a short and a long sleep, to VOUT within 1%, every mismatch sample | iload 100u, 1m, sleep 0.3u, 3u, worst of 30 samples | 2.371 |  | 4.535 | ≤ 5 | us | extracted core | met |
+| ramp_time | supply ramp from 0 V with EN tied high, VIN at 1.70 V to VOUT within 1% of its settled value, 1 mA | ramp 10u, 100u | 2.215 |  | 13.28 | ≤ 5 | us | extracted core | unmet |
+| ramp_peak | supply ramp from 0 V with EN tied high, largest VOUT excursion above its settled value, 1 mA | ramp 10u, 100u | 0.03308 |  | 1.838 | ≤ 2.5 | % | extracted core | met |
+| lockout_rise | VIN at which the lockout releases, mean and 3 sigma of mismatch; 1.695 V leaves the 2.5 mV drop of the 0.5 Ohm grid at 5 mA and 2.5 mV of margin below the 1.70 V supply | temp -20, 85, mean and 3 sigma of 30 samples | 1.684 |  | 1.692 | ≤ 1.695 | V | extracted core | met |
+| lockout_fall | VIN at which the lockout returns, mean and 3 sigma of mismatch; above the 1.665 V at which the amplifier with its first mirror stops regulating at fs and -20 C | temp -20, 85, mean and 3 sigma of 30 samples | 1.673 |  | 1.683 | ≥ 1.67 | V | extracted core | met |
+| load_regulation | settled VOUT at 0.1 mA less VOUT at 5 mA, DC sweep; a project bound well inside the 2.5% of vout_accuracy | temp -20, 27, 85 | 2.507 |  | 3.480 | ≥ -10, ≤ 10 | mV | extracted core | met |
+| model_wake | EN rising to VOUT within 1% of its settled value on the Verilog-A model with the corner's fitted parameters, 1 mA; the records run on this model |  | 2.578 | 2.682 | 2.682 | ≤ 5 | us | model | met |
+| wake_release | EN rising to VOUT within 1% of its settled value, 1 or 5 mA falling to 0.1 mA in the last third of the wake ramp | iload 1m, 5m, release 1.7u, 2.1u, 2.5u, 2.9u | 3.775 |  | 4.824 | ≤ 5 | us | extracted core | met |
+| wake_release_mismatch | EN rising to VOUT within 1%, load falling to 0.1 mA late in the wake ramp, every mismatch sample | iload 1m, 5m, release 2.5u, worst of 30 samples | 4.555 |  | 5.259 | ≤ 5 | us | extracted core | unmet |
+| rewake_release | EN falling 20 to 100 ns after a 5 to 0.1 mA release, a sleep of 0.3 us, EN rising again to VOUT within 1% at 0.1 mA | lag 20n, 50n, 100n | 2.988 |  | 5.130 | ≤ 5 | us | extracted core | unmet |
+| rewake_release_mismatch | EN falling 50 ns after a 5 to 0.1 mA release, a sleep of 0.3 us, re-wake to VOUT within 1%, every mismatch sample | lag 50n, worst of 30 samples | 3.554 |  | 5.484 | ≤ 5 | us | extracted core | unmet |
+| locked_current | supply current less load current with EN high and VIN at 1.65 to 1.66 V, below the lockout threshold |  | 16.74 | 17.66 | 18.63 | ≤ 20 | uA | extracted core | met |
+| fine_knee | VOUT error at which the fine boost adds 0.25 uA to the tail, open loop, mean and 3 sigma of mismatch; clear of balance, and no band left outside 1% up to it | mean and 3 sigma of 30 samples | -2.131 |  | -0.5285 | ≥ -2.5, ≤ -0.3 | % | extracted core | met |
+| coarse_knee | VOUT error at which the coarse boost adds 0.25 uA to the tail, open loop, mean and 3 sigma of mismatch | mean and 3 sigma of 30 samples | -4.676 |  | -2.634 | ≥ -6, ≤ -1.5 | % | extracted core | met |
+| detector_knee | VOUT error at which the overshoot detector adds 0.25 uA to the tail, open loop, mean and 3 sigma of mismatch | mean and 3 sigma of 30 samples | 0.2974 |  | 2.603 | ≥ 0.3, ≤ 3 | % | extracted core | unmet |
+| sink_knee | VOUT error at which the overshoot sink draws 0.25 uA from VOUT, open loop, mean and 3 sigma of mismatch; clear of balance | mean and 3 sigma of 30 samples | 0.1236 |  | 2.221 | ≥ 0.3, ≤ 3 | % | extracted core | unmet |
+| ground_current_design | supply current less load current at a 0.1 mA load; a project bound well inside the 60 uA of ground_current, for current that does nothing at balance | tt only | 22.43 | 22.43 | 22.43 | ≤ 25 | uA | extracted core | met |
 
 On the model, 1,000 duty cycles at each corner with random loads between 0.1
 and 5 mA and sleeps from 0.1 us to 1 ms ran with no failed cycle, the slowest
-wake-up taking 3.50 us (fast_hot), the worst undershoot 229.9 mV and the worst
-settled error 0.73% (`make records` on commit 13dce08, VILMO Duty-Cycle
-Records). These figures come from the model as fitted to the amplifier before
-the review of the drawn regulator, not from transistors, and the records have
-not been run again on the model fitted to the present amplifier.
+wake-up taking 3.22 us (fast_hot), the worst undershoot 243.3 mV and the worst
+settled error 0.99% (`make records` on commit 044b7cf, VILMO Duty-Cycle
+Records). These figures come from the model fitted to the present blocks at
+each corner, not from transistors.
 
 What is not met yet or not built stands in signoff/pending, which `make check`
 prints. The process and passive crossings are recorded in the crossings table
