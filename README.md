@@ -167,11 +167,12 @@ each corner, not from transistors.
 
 What is not met yet or not built stands in signoff/pending, which `make check`
 prints. The process and passive crossings are recorded in the crossings table
-(VILMO at the Crossings, `make crossings` on commit 280f63b). There ramp_time
-misses on the 100 us ramp wherever VIN ends high, the light-load wake-up rows
-miss at sf_cold and at the fs and passive crossings by up to 0.8 us or 0.5%,
-and at sf_cold the overshoot detector's knee lies beyond 2.65% above balance.
-signoff/pending lists each case.
+(VILMO at the Crossings, `make crossings` on commit b2b317c). There ramp_time
+misses on the 100 us ramp wherever VIN ends high, and the re-wake after a
+release misses at ss_hot_low (5.56 us). Every other row holds at every
+crossing, the light-load wake-up rows included, which missed at sf_cold, at
+the fs crossings and at the passive crossings before. signoff/pending lists
+each case.
 
 Below the lockout threshold with EN high, ENIB holds both boosts off, and the
 regulator draws the current of row locked_current while the pass device stays
