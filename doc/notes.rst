@@ -565,7 +565,11 @@ keeps the light-load overshoot well inside 5%.
 The knees bench, once it took the sink's knee too, showed that the sink of
 24 fingers on UBG draws 0.25 uA from VOUT where UBG starts, about 0.17% of VOUT
 inside the detector's own knee. Over 30 samples its inner edge at 3 sigma was
-0.12% at slow_cold, and one sample drew 1.1 uA at balance. With the mirror of
+0.12% at slow_cold, and one sample drew 1.1 uA at balance. That sample first
+stopped the knees bench, whose knee finder refused a stage that conducts at
+balance, and so took the fine, coarse and detector rows of the sample with it.
+The finder now walks back across balance to where the current falls below
+0.25 uA and reports that knee with the opposite sign. With the mirror of
 note 45 the detector knee spreads by 0.22 to 0.23% (1 sigma) against 0.29 to
 0.35% before, so the whole stage can move out, and three thresholds were tried
 (knees, wake_release and rewake_release benches, extracted core):

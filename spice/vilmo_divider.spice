@@ -17,7 +17,8 @@ xr7    N6   VSS VSS sky130_fd_pr__res_high_po w=1 l=122
 * FB sees about 57 kOhm and the gates of three pairs, so without it FB lagged the
 * wake ramp by about 2% of VOUT, the boosts ran on past the target and the
 * 0.1 mA wake-up overshot by up to 5.8% over mismatch. At 25 by 25 um the
-* boosts end early and the slow_cold wake-up reached 5.0 us (wake bench).
+* boosts end early and a slow_cold sample woke in 5.02 us (wake bench,
+* extracted core, 30 samples, VILMO Design Notes, section 44).
 xcff   VOUT FB  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * estimated wire loads

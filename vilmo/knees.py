@@ -22,7 +22,7 @@ RECORD = "knees.txt"
 SWEEP_LOW_PCT   = -6.0
 SWEEP_HIGH_PCT  = 3.0
 SWEEP_SLACK_PCT = 0.01
-THRESHOLD       = 0.25e-6     # a tenth of the 2.5 uA fixed tail
+THRESHOLD       = 0.25e-6     # a tenth of the 2.5 uA fixed tail, and the sink's too
 BALANCE_MAX_PCT = 2.0         # loop balance against VREF, beyond it the sweep is suspect
 
 
