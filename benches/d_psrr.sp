@@ -1,0 +1,35 @@
+VILMO-D quasi-static supply rejection at 5 mA
+* ---------------------------------------------------------------------------
+* d_psrr.sp   50 mV VIN step with a 1 us edge at 5 mA
+* ---------------------------------------------------------------------------
+* One period at 1 kHz is 50,000 clock cycles. The step's edge is four
+* decades slower than the update rate, so the change of VOUT's mean over
+* whole limit-cycle periods stands for the rejection at 1 kHz. The step
+* goes down from the upper half of the supply range and up from the lower.
+.include ../spice/vilmo_d.spice
+.include ../spice/vilmo_d_array.spice
+.include d_ctrl_rtl.spice
+.include fixture.spice
+.include d_clock.spice
+
+.param step={vdd < 1.8 ? 0.05 : -0.05}
+
+xdut      vin_step   0   en  vref  ibias  clk  vout  vilmo_d
+
+* supply step in series with the fixture's grid
+vpsrr     vin_step   vin   pwl(0 0  7u 0  8u {step})
+
+vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0)
+vload_set load_set   0   dc 5m
+
+.control
+save vin_step vout
+tran 1n 12u 0 2n
+
+let vin  = v(vin_step)
+let vout = v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt vin vout
+.endc
+.end

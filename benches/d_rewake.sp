@@ -1,0 +1,38 @@
+VILMO-D re-wake after a sleep, gate-level controller
+* ---------------------------------------------------------------------------
+* d_rewake.sp   wake-up time after EN is low for 1 or 100 us
+* ---------------------------------------------------------------------------
+.include ../spice/vilmo_d.spice
+.include ../spice/vilmo_d_array.spice
+.include ../build/vilmo_d/vilmo_d_ctrl_gl.spice
+.include fixture.spice
+.include d_clock.spice
+
+.param sleep=1u
+.csparam sleep=sleep
+
+xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
+
+* awake from 0.5 us at 1 mA, EN falls at 4.5 us and rises after the sleep
+vendrive  enb_drive  0   pwl(
++  0                 {vdd}
++  0.505u            {vdd}  0.506u             0
++  4.505u            0      4.506u             {vdd}
++  {4.505u + sleep}  {vdd}  {4.506u + sleep}   0 )
+vload_set load_set   0   dc 1m
+
+.control
+save vin en vout
+
+* 6 us after the last EN rise
+let stop = 10.5u + sleep
+tran 1n $&stop 0 5n
+
+let vin  = v(vin)
+let ven  = v(en)
+let vout = v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vin ven vout
+.endc
+.end

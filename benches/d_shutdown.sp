@@ -1,0 +1,32 @@
+VILMO-D shutdown supply current after a real EN fall, gate-level controller
+* ---------------------------------------------------------------------------
+* d_shutdown.sp   supply current with EN low and VOUT discharged
+* ---------------------------------------------------------------------------
+.include ../spice/vilmo_d.spice
+.include ../spice/vilmo_d_array.spice
+.include ../build/vilmo_d/vilmo_d_ctrl_gl.spice
+.include fixture.spice
+.include d_clock.spice
+
+xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
+
+* awake from 0.5 us at 5 mA, EN falls at 4.5 us
+vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0  4.505u 0  4.506u {vdd})
+vload_set load_set   0   dc 5m
+
+.control
+save vout vsense#branch
+tran 1n 22u 0 5n
+
+* window from 5 to 10 us after VOUT falls below 35 mV
+* If VOUT never gets there, the measure fails and the run with it.
+meas tran discharged when v(vout)=35m fall=last
+let start = discharged + 5u
+let stop  = start + 5u
+meas tran supply_avg avg i(vsense) from=$&start to=$&stop
+let discharge = 1e6 * (discharged - 4.505u)
+echo "discharge_us = $&discharge"
+let supply = 1e6 * supply_avg
+echo "supply_ua = $&supply"
+.endc
+.end
