@@ -1,0 +1,169 @@
+// ---------------------------------------------------------------------------
+// vilmo_d_ctrl.sv   VILMO-D controller, coarse search and fine steps
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module vilmo_d_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        below,
+  input  logic        far_below,
+  input  logic        far_above,
+  output logic [63:0] coarse,
+  output logic [14:0] fine
+);
+
+  // -------------------------------------------------------------------------
+  // Steps, in fine units of the code
+  // -------------------------------------------------------------------------
+  localparam logic [10:0] FULL         = 11'd1039;
+  localparam logic [10:0] KICK         = 11'd2;
+  localparam logic [10:0] WAKE_STEP    = 11'd64;
+  localparam logic [3:0]  FIRST_SHIFT  = 4'd8;
+  localparam logic [3:0]  WAKE_SHIFT   = 4'd7;
+
+  // Fifteen coarse units draw 9.3 mA at most at ff with VOUT at 0 in the
+  // loop model, which bounds the wake inrush near 10 mA.
+  localparam logic [10:0] WAKE_CEILING = 11'd240;
+
+  localparam logic [1:0]  RAMP   = 2'd0;
+  localparam logic [1:0]  SEARCH = 2'd1;
+  localparam logic [1:0]  TRACK  = 2'd2;
+
+  // -------------------------------------------------------------------------
+  // Reset synchroniser
+  // -------------------------------------------------------------------------
+  // Assertion is asynchronous; release reaches the state two edges later.
+  logic armed, released;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      armed    <= 1'b0;
+      released <= 1'b0;
+    end else begin
+      armed    <= 1'b1;
+      released <= armed;
+    end
+
+  // -------------------------------------------------------------------------
+  // State
+  // -------------------------------------------------------------------------
+  logic [10:0] level;
+  logic [1:0]  mode;
+  logic [3:0]  shift;
+  logic        rising;
+  logic        raise;
+
+  logic [10:0] stride, kick, ramp_top;
+  logic        reversal;
+
+  assign stride   = 11'd1 << shift;
+  assign kick     = KICK << shift;
+  assign reversal = rising ? !below : below;
+  assign ramp_top = (level >= WAKE_CEILING - WAKE_STEP) ? WAKE_CEILING : level + WAKE_STEP;
+
+  function automatic logic [10:0] climb(input logic [10:0] from, input logic [10:0] by);
+    logic [11:0] sum;
+    sum = {1'b0, from} + {1'b0, by};
+    return (sum > {1'b0, FULL}) ? FULL : sum[10:0];
+  endfunction
+
+  function automatic logic [10:0] drop(input logic [10:0] from, input logic [10:0] by);
+    return (from > by) ? from - by : 11'd0;
+  endfunction
+
+  always_ff @(posedge clk or negedge released)
+    if (!released) begin
+      level  <= '0;
+      mode   <= RAMP;
+      shift  <= FIRST_SHIFT;
+      rising <= 1'b1;
+      raise  <= 1'b0;
+    end else begin
+      case (mode)
+
+        // wake ramp to the inrush ceiling
+        // The ramp ends with the code at 0, because the ceiling is several times
+        // the balance code of a light load at ff.
+        RAMP:
+          if (!below) begin
+            mode   <= SEARCH;
+            shift  <= WAKE_SHIFT;
+            rising <= 1'b0;
+            level  <= '0;
+          end else begin
+            level  <= ramp_top;
+          end
+
+        // search, halving at each reversal
+        // The stride runs on below 16 coarse units into single fine steps, and the
+        // output carries a kick of two strides. With two samples of delay a
+        // search that halves the stride alone lets VOUT's excursions grow at
+        // light load, where the domain is a pure integrator.
+        SEARCH:
+          if (reversal && shift == '0) begin
+            mode   <= TRACK;
+            shift  <= '0;
+            raise  <= below;
+            level  <= below ? climb(level, 11'd1) : drop(level, 11'd1);
+          end else if (reversal) begin
+            shift  <= shift - 4'd1;
+            rising <= below;
+            raise  <= below;
+            level  <= below ? climb(level, stride >> 1) : drop(level, stride >> 1);
+          end else begin
+            raise  <= below;
+            level  <= rising ? climb(level, stride) : drop(level, stride);
+          end
+
+        // fine steps with the proportional kick
+        default:
+          if (far_below || far_above) begin
+            mode   <= SEARCH;
+            shift  <= FIRST_SHIFT;
+            rising <= far_below;
+            raise  <= far_below;
+            level  <= far_below ? climb(level, 11'd256) : drop(level, 11'd256);
+          end else begin
+            raise  <= below;
+            level  <= below ? climb(level, 11'd1) : drop(level, 11'd1);
+          end
+
+      endcase
+    end
+
+  // -------------------------------------------------------------------------
+  // Output code and decoders
+  // -------------------------------------------------------------------------
+  logic [10:0] code;
+  logic [6:0]  coarse_count;
+  logic [3:0]  fine_count;
+
+  logic [11:0] kicked_up;
+  logic [10:0] kicked_down;
+
+  assign kicked_up   = {1'b0, level} + {1'b0, kick};
+  assign kicked_down = (level > kick) ? level - kick : 11'd0;
+
+  always_comb begin
+    if (mode == RAMP)
+      code = level;
+    else if (!raise)
+      code = kicked_down;
+    else if (kicked_up > {1'b0, FULL})
+      code = FULL;
+    else
+      code = kicked_up[10:0];
+  end
+
+  assign coarse_count = code[10:4];
+  assign fine_count   = code[3:0];
+
+  always_comb begin
+    for (int i = 0; i < 64; i++)
+      coarse[i] = coarse_count > 7'(i);
+    for (int j = 0; j < 15; j++)
+      fine[j] = fine_count > 4'(j);
+  end
+
+endmodule
