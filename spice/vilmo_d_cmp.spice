@@ -16,15 +16,14 @@ xm2    DIN  INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * Each input pair device pulls a channel charge of about 19 fC from its input
 * at every rising edge and returns it in precharge. A device of the same size
 * with source and drain on CLK holds a channel only while CLK is low, so the
-* charge drawn from FB and VREF stays nearly constant over the cycle. Without
-* it the divider tap was still 62 mV off when the next edge came.
+* charge drawn from FB and VREF stays nearly constant over the cycle, and the
+* divider tap has settled again by the next edge.
 xmd1   CLK  INP  CLK  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd2   CLK  INN  CLK  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input capacitors, about 200 fF each
 * They keep the dynamic kick at the instant of decision common to both inputs,
-* whose source impedances differ (10 kOhm against the divider tap). Without
-* them the kick reversed decisions at 7 mV of input.
+* whose source impedances differ (10 kOhm against the divider tap).
 xcinp  INP  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn  INN  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -30,6 +30,8 @@ xr53   N53   N52   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr52   N52   FBH   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 
 * tap units
+* The taps carry the input capacitors of their comparators, so a tap settles
+* from a VOUT step with about 55 ns (d_divider bench, tt, schematic).
 xr51   FBH   FB    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr50   FB    FBL   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 
@@ -83,9 +85,6 @@ xr4    N4    N3    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr3    N3    N2    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr2    N2    N1    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr1    N1    VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
-
-
-
 
 * estimated wire loads
 cwfbh  FBH  VSS 10f
