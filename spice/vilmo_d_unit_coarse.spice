@@ -21,4 +21,5 @@ xmsw   VOUT  G    VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.8  l=0.25 ad=0.23 as=0.2
 * estimated wire loads
 cwg    G     VSS  2f
 cwd    D     VSS  3f
+cwe    EN    VSS  2f
 .ends vilmo_d_unit_coarse
