@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post scripts and command benches call python3, which must be the venv's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout extracted model cycle budget test check signoff pending crossings records clean
+.PHONY: all venv layout extracted model rtl synth array cycle budget test check signoff pending crossings records clean
 
 all: check
 
@@ -46,6 +46,31 @@ $(OSDI): model/vilmo.va
 
 model: $(OSDI)
 
+# VILMO-D controller: its RTL for d_cosim in the function benches, its
+# synthesised netlist on the cells' transistors for the gate-level benches,
+# and the switch array typed out by its script, against the committed copy
+D := build/vilmo_d
+
+$(D)/vilmo_d_ctrl.vvp: rtl/vilmo_d_ctrl_cosim.sv rtl/vilmo_d_ctrl.sv
+	@mkdir -p $(D)
+	iverilog -g2012 -s vilmo_d_ctrl_cosim -o $@ $^
+
+rtl: $(D)/vilmo_d_ctrl.vvp
+
+$(D)/vilmo_d_ctrl.gl.v: rtl/vilmo_d_ctrl.sv rtl/vilmo_d_synth.tcl
+	yosys -q -c rtl/vilmo_d_synth.tcl
+
+$(D)/vilmo_d_ctrl_gl.spice: $(D)/vilmo_d_ctrl.gl.v vilmo_d/gatelevel.py | venv
+	$(PYTHON) -m vilmo_d.gatelevel
+
+synth: $(D)/vilmo_d_ctrl_gl.spice
+
+$(D)/vilmo_d_array.spice: spice/vilmo_d_array.py
+	@mkdir -p $(D)
+	python3 spice/vilmo_d_array.py $@
+
+array: $(D)/vilmo_d_array.spice
+
 # whole duty cycle at typical
 cycle: venv extracted model
 	signoff sim signoff/vilmo.toml cycle --corner tt
@@ -53,13 +78,14 @@ cycle: venv extracted model
 # error budget table
 budget: venv extracted model
 	$(PYTHON) -m vilmo.budget
+	$(PYTHON) -m vilmo_d.budget
 
 # unit tests
-test: venv extracted model
+test: venv extracted model rtl synth array
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: venv extracted model
+signoff: venv extracted model rtl synth array
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # process and passive crossings, outside CI, recorded in doc/crossings.md

@@ -20,7 +20,12 @@ module vilmo_d_ctrl (
   localparam logic [10:0] KICK         = 11'd2;
   localparam logic [10:0] WAKE_STEP    = 11'd64;
   localparam logic [3:0]  FIRST_SHIFT  = 4'd8;
-  localparam logic [3:0]  WAKE_SHIFT   = 4'd7;
+  // The search after the wake ramp starts at four coarse units. The ramp
+  // leaves VOUT up to 150 mV high at ff, and at 0.1 mA the domain takes
+  // 1.5 us to come down; a first upward step of eight units with its kick
+  // of two strides put it up again by 160 mV and missed the 3 us wake-up
+  // (loop model, ff, 0.1 mA: 3.9 us at eight units, 2.8 us at four).
+  localparam logic [3:0]  WAKE_SHIFT   = 4'd6;
 
   // Fifteen coarse units draw 9.3 mA at most at ff with VOUT at 0 in the
   // loop model, which bounds the wake inrush near 10 mA.

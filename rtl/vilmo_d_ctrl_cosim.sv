@@ -1,27 +1,21 @@
 // ---------------------------------------------------------------------------
 // vilmo_d_ctrl_cosim.sv   controller with vector ports for d_cosim
 // ---------------------------------------------------------------------------
-// ngspice 45's d_cosim with Icarus holds or drops an output vector wider than
-// 32 bits, so the function benches run three copies of this wrapper, each
-// built with its own LSB and WIDTH, and each copy passes one slice of the
-// 79 unit drives. The copies see the same inputs and hold the same state.
+// d_cosim joins the module's ports, in the order written here and each from
+// its most significant bit, into the one input and the one output vector of
+// the instance. ngspice 45 with Icarus holds or drops an output port wider
+// than 32 bits, so the 64 coarse drives leave in two ports of 32.
 //
-//   LSB  0, WIDTH 15   fine[14:0]
-//   LSB 15, WIDTH 32   coarse[31:0]
-//   LSB 47, WIDTH 32   coarse[63:32]
+//   din      clk, rst_n, below, far_below, far_above
+//   dout     coarse[63:32], coarse[31:0], fine[14:0]
 `timescale 1ns/1ps
 
-module vilmo_d_ctrl_cosim #(
-  parameter int LSB   = 0,
-  parameter int WIDTH = 15
-) (
-  input  logic [4:0]       din,
-  output logic [WIDTH-1:0] dout
+module vilmo_d_ctrl_cosim (
+  input  logic [4:0]  din,
+  output logic [31:0] coarse_high,
+  output logic [31:0] coarse_low,
+  output logic [14:0] fine
 );
-
-  logic [63:0] coarse;
-  logic [14:0] fine;
-  logic [78:0] drives;
 
   vilmo_d_ctrl ctrl (
     .clk       (din[4]),
@@ -29,11 +23,8 @@ module vilmo_d_ctrl_cosim #(
     .below     (din[2]),
     .far_below (din[1]),
     .far_above (din[0]),
-    .coarse    (coarse),
+    .coarse    ({coarse_high, coarse_low}),
     .fine      (fine)
   );
-
-  assign drives = {coarse, fine};
-  assign dout   = drives[LSB +: WIDTH];
 
 endmodule

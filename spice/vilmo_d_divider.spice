@@ -30,8 +30,10 @@ xr53   N53   N52   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr52   N52   FBH   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 
 * tap units
-* The taps carry the input capacitors of their comparators, so a tap settles
-* from a VOUT step with about 55 ns (d_divider bench, tt, schematic).
+* The taps carry the input capacitors of their comparators, about 270 fF
+* each, which alone settle a tap from a VOUT step in 218 ns (d_divider
+* bench, tt, schematic): eleven clock periods, against the two samples of
+* delay the loop was designed for.
 xr51   FBH   FB    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr50   FB    FBL   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 
@@ -85,6 +87,13 @@ xr4    N4    N3    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr3    N3    N2    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr2    N2    N1    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr1    N1    VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
+
+* speed-up capacitor, 2 pF
+* With 0.81 pF of comparator inputs on the taps, 2 pF from VOUT makes the
+* capacitive division 2.0 / 2.81 = 0.71, the resistive ratio of the taps,
+* so the taps follow a VOUT step within a few ns and only the mismatch of
+* the two ratios settles with the string's time constant.
+xcff   VOUT  FBH  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * estimated wire loads
 cwfbh  FBH  VSS 10f
