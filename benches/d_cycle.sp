@@ -10,39 +10,42 @@ VILMO-D whole duty cycle, asleep, awake at 1 and 5 mA, asleep, awake at 0.1 mA
 
 xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 
-* EN high from 2 to 18 us and from 26 us on
+* EN high from 1 to 12 us and from 20 us on
 vendrive  enb_drive  0   pwl(
 +  0        {vdd}
-+  2.005u   {vdd}  2.006u   0
-+  18.005u  0      18.006u  {vdd}
-+  26.005u  {vdd}  26.006u  0 )
++  1.005u   {vdd}  1.006u   0
++  12.005u  0      12.006u  {vdd}
++  20.005u  {vdd}  20.006u  0 )
 
 * load, 100 ns edges, off while EN is low
 vload_set load_set   0   pwl(
 +  0      1m
-+  8u     1m     8.1u   5m
-+  13u    5m     13.1u  1m
-+  22u    1m     22.1u  0.1m )
++  5u     1m     5.1u   5m
++  9u     5m     9.1u   1m
++  16u    1m     16.1u  0.1m )
+
+* KLU runs the whole loop about 1.4 times faster than the default solver.
+.option klu
 
 .control
 save vout
-tran 1n 32u 0 2n
+tran 1n 25u 0 2n
 
 * settled windows
-* Awake from 4 us after EN rises or 3 us after a load edge, asleep from
+* Awake from 3 us after EN rises or 2.5 us after a load edge, asleep from
 * 7 us after EN falls, each up to the next event.
-meas tran asleep_first_max max v(vout) from=1u  to=2u
-meas tran asleep_first_min min v(vout) from=1u  to=2u
-meas tran awake_1m_max     max v(vout) from=6u  to=8u
-meas tran awake_1m_min     min v(vout) from=6u  to=8u
-meas tran awake_5m_max     max v(vout) from=11u to=13u
-meas tran awake_5m_min     min v(vout) from=11u to=13u
-meas tran awake_back_max   max v(vout) from=16u to=18u
-meas tran awake_back_min   min v(vout) from=16u to=18u
-meas tran asleep_max       max v(vout) from=25u to=26u
-meas tran asleep_min       min v(vout) from=25u to=26u
-meas tran awake_light_max  max v(vout) from=30u to=32u
-meas tran awake_light_min  min v(vout) from=30u to=32u
+meas tran asleep_first_max max v(vout) from=0.5u  to=1u
+meas tran asleep_first_min min v(vout) from=0.5u  to=1u
+meas tran awake_1m_max     max v(vout) from=4u    to=5u
+meas tran awake_1m_min     min v(vout) from=4u    to=5u
+meas tran awake_5m_max     max v(vout) from=7.5u  to=9u
+meas tran awake_5m_min     min v(vout) from=7.5u  to=9u
+meas tran awake_back_max   max v(vout) from=11.5u to=12u
+meas tran awake_back_min   min v(vout) from=11.5u to=12u
+meas tran asleep_max       max v(vout) from=19u   to=20u
+meas tran asleep_min       min v(vout) from=19u   to=20u
+meas tran awake_light_max  max v(vout) from=23u   to=25u
+meas tran awake_light_min  min v(vout) from=23u   to=25u
 
 * worst error in percent of 1.40 V
 let errors = vector(12)

@@ -22,6 +22,9 @@ vpsrr     vin_step   vin   pwl(0 0  7u 0  8u {step})
 vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0)
 vload_set load_set   0   dc 5m
 
+* KLU runs the whole loop about 1.4 times faster than the default solver.
+.option klu
+
 .control
 save vin_step vout
 tran 1n 12u 0 2n

@@ -642,3 +642,48 @@ slowly. Between the two thresholds both stay released, as the hysteresis
 intends. No row covers this case, and it stands in signoff/pending as
 lockout_en_glitch. A fix needs the tap valid at the EN edge without delaying an
 ordinary wake-up.
+
+51 VILMO-D Search After the Wake Ramp
+-------------------------------------
+
+The wake ramp ends when VOUT first passes the target, with up to 15 coarse
+units on. At ff this leaves VOUT about 150 mV high, and a 0.1 mA load takes
+1.5 us to bring it back. The search then started at eight coarse units, and
+its first upward step with a kick of two strides (sixteen units) lifted VOUT
+by 160 mV again, so the loop model's wake-up at ff and 0.1 mA took 3.9 us
+against its 3 us. Lowering the wake ceiling to 11 to 13 units did not help
+(3.6 to 3.7 us). The search now starts at four coarse units, and the loop
+model gives 2.85 us at ff and 0.1 mA and 2.51 us at ss and 1 mA, the two
+worst cases (loop model bench, ss, tt and ff unit currents). Two and three
+units wake the light load faster but leave 1 mA at ss too slow (3.2 and
+3.4 us).
+
+52 VILMO-D Divider Taps and Comparator Kick
+-------------------------------------------
+
+The first whole-loop run (d_wake, tt, schematic, RTL controller) swung VOUT by
+150 mV with a period near 1.5 us. The comparator inputs load each divider tap
+with about 0.27 pF, and on the 4.7 kOhm units of the string a tap settled from
+a VOUT step in 218 ns, eleven clock periods against the two samples of delay
+the loop model assumes. A capacitor from VOUT to each tap now sets the same
+ratio capacitively, and a tap settles in 38 ns (d_divider, tt).
+
+A single 2 pF capacitor on the upper tap was tried first. It made that tap
+far stiffer than VREF, which carries three comparator inputs behind 10 kOhm,
+and the clock edge kicked VREF up by 47 mV against 6 mV on the tap, so the
+far-below comparator fired with VOUT 1.1% above its threshold and the search
+jumped sixteen coarse units up (d_wake, tt, 0.1 mA). Each tap now has its own
+0.66 pF, and VREF has 1.9 pF to VSS inside the top cell, three times a tap,
+so both inputs of every comparator are kicked alike.
+
+53 d_cosim Port Width
+---------------------
+
+In ngspice 45, d_cosim with Icarus holds the simulation or leaves the outputs
+unset when a Verilog port is wider than 32 bits, and it loads one VVP
+simulation only once in a process, so a second d_cosim instance of any VVP
+reports "This VVP simulation has already run and can not be reused" and
+gets no ports. The controller's wrapper for d_cosim therefore passes the 79
+unit drives in three ports of 32, 32 and 15 bits, which d_cosim joins into
+the one output vector of a single instance. Verilator through vlnggen was
+tried as well, and its shim takes ports of at most 64 bits.

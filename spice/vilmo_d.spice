@@ -8,6 +8,12 @@
 xen    VIN VSS EN VREF IBIAS CLK VOUT VDDL CLKG RSTN ENI vilmo_d_enable
 xdiv   VOUT FBH FB FBL VSS                             vilmo_d_divider
 
+* reference decoupling, 1.9 pF
+* VREF carries three comparator inputs and so three clock kicks, against one
+* on each divider tap. This capacitor gives VREF about three times a tap's
+* capacitance, so both inputs of every comparator are kicked alike.
+xcref  VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * comparators
 xcmpb  VIN VSS CLKG VREF FB  BELOW                     vilmo_d_cmp
 xcmpfb VIN VSS CLKG VREF FBH FAR_BELOW                 vilmo_d_cmp

@@ -88,12 +88,15 @@ xr3    N3    N2    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr2    N2    N1    VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 xr1    N1    VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
 
-* speed-up capacitor, 2 pF
-* With 0.81 pF of comparator inputs on the taps, 2 pF from VOUT makes the
-* capacitive division 2.0 / 2.81 = 0.71, the resistive ratio of the taps,
-* so the taps follow a VOUT step within a few ns and only the mismatch of
-* the two ratios settles with the string's time constant.
-xcff   VOUT  FBH  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* speed-up capacitors, 0.66 pF a tap
+* With about 0.27 pF of comparator input on a tap, 0.66 pF from VOUT makes
+* the capacitive division 0.71, the resistive ratio of the taps, so a tap
+* follows a VOUT step within a few ns and only the small difference of the
+* two ratios settles with the string's time constant. One capacitor a tap
+* keeps each tap as stiff as VREF against the comparators' clock kick.
+xcffh  VOUT  FBH  sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcff   VOUT  FB   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcffl  VOUT  FBL  sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * estimated wire loads
 cwfbh  FBH  VSS 10f
