@@ -21,10 +21,10 @@ vload_set load_set   0   dc {iload}
 
 .control
 save vout
-tran 1n 10u 0 2n
+tran 1n 8u 0 2n
 
-meas tran window_max max v(vout) from=8u to=10u
-meas tran window_min min v(vout) from=8u to=10u
+meas tran window_max max v(vout) from=6u to=8u
+meas tran window_min min v(vout) from=6u to=8u
 let limit_cycle_mv = 1e3 * (window_max - window_min)
 echo "limit_cycle_mv = $&limit_cycle_mv"
 

@@ -464,3 +464,73 @@ that still miss stand in signoff/pending with their figures. The quieter
 lockout brought one new case, EN rising while VIN lies just below the
 falling threshold, which wakes the domain briefly (design note 50). No row
 covers it yet, and it stands in signoff/pending.
+
+7 Findings 25 to 29 of the Digital LDO Plan
+-------------------------------------------
+
+The plan of VILMO-D was reviewed by reading before any circuit was designed,
+and its finding on the limit cycle was checked on a discrete-time loop model.
+The five findings are listed in the following table with the fix now in the
+design and the bench or run that shows each case. The loop model bench
+(d_model, ``python3 -m vilmo_d.logic loop``) runs the RTL controller at the
+ss, tt and ff unit currents and then two stand-in controllers of the plan's
+first version, whose figures it prints with the prefixes ``tap_`` and
+``integrator_``. The transistor figures come from signoff/vilmo_d.toml with
+the RTL controller through d_cosim, or from its synthesised netlist on the
+cells' transistors where the table says gate level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - 25
+     - A coarse mode that ends on the 2% tap rings after a step and a
+       wake-up at ff.
+     - high
+     - The search halves its stride at each reversal of the target
+       comparator, down to single fine steps, and only then tracks. After
+       the wake ramp it starts at four coarse units (design note 51).
+     - Loop model: the tap stand-in overshoots by 350 mV and needs 31 mA to
+       wake, the RTL stays at 139 and 295 mV and 9.3 mA. Rows undershoot,
+       overshoot, wake_time and wake_light at every corner (d_step,
+       d_wake), and model_undershoot, model_overshoot and model_wake.
+   * - 26
+     - A pure integrator on coarse units holds a limit cycle of 20 to
+       170 mV.
+     - high
+     - Fifteen fine units of a sixteenth of a coarse unit and a kick of two
+       fine steps with the sign of the error.
+     - Loop model: the integrator stand-in holds 163 mV peak to peak, the
+       RTL 8.4 mV. Rows limit_cycle at 0.1, 1 and 5 mA at every corner
+       (d_steady) and model_limit_cycle.
+   * - 27
+     - Keepers on the unit gates feed the gated logic rail in shutdown.
+     - high
+     - Each unit's gate stage is a NAND on VIN with EN at the foot of its
+       stack, so a low EN holds the switch off whatever the controller
+       drives, and the controller's outputs meet only gates.
+     - Row shutdown_current at 85 C at every corner, gate level
+       (d_shutdown), and the d_enable bench's sleep currents of block and
+       array.
+   * - 28
+     - A wake-up after a short sleep starts from the last code.
+     - medium
+     - Reset is asserted from ENIB on the VIN side, the logic rail is
+       clamped while EN is low, and a timer on the rail releases reset
+       about 40 ns after the rail is up, through the controller's two-stage
+       synchroniser.
+     - Row rewake_time after 1 and 100 us of sleep at every corner, gate
+       level (d_rewake), the reset test in Icarus on the RTL and the gate
+       netlist (row reset_unknowns), and the d_enable bench's order of
+       rail, reset and clock.
+   * - 29
+     - PSRR at 1 kHz and gate-level benches against CI's time.
+     - medium
+     - PSRR is taken quasi-statically from a 50 mV VIN step at 5 mA, and the
+       gate-level benches run a few hundred cycles.
+     - Row psrr_1k at every corner (d_psrr), and the time of the CI run.

@@ -31,6 +31,14 @@ module vilmo_d_ctrl (
   // loop model, which bounds the wake inrush near 10 mA.
   localparam logic [10:0] WAKE_CEILING = 11'd240;
 
+  // A load near 5 mA holds VOUT low against the ceiling at ss and tt. After
+  // this many cycles at the ceiling the ramp goes on by one coarse unit every
+  // second cycle, slowly enough that the array carries little more than the
+  // load, and it arrives near the balance code (loop model, 5 mA wake-up:
+  // 2.1 us and 7.5 mA at ss).
+  localparam logic [5:0]  WAKE_DWELL   = 6'd24;
+  localparam logic [3:0]  HEAVY_SHIFT  = 4'd4;
+
   localparam logic [1:0]  RAMP   = 2'd0;
   localparam logic [1:0]  SEARCH = 2'd1;
   localparam logic [1:0]  TRACK  = 2'd2;
@@ -58,6 +66,7 @@ module vilmo_d_ctrl (
   logic [3:0]  shift;
   logic        rising;
   logic        raise;
+  logic [5:0]  dwell;
 
   logic [10:0] stride, kick, ramp_top;
   logic        reversal;
@@ -84,6 +93,7 @@ module vilmo_d_ctrl (
       shift  <= FIRST_SHIFT;
       rising <= 1'b1;
       raise  <= 1'b0;
+      dwell  <= '0;
     end else begin
       case (mode)
 
@@ -91,13 +101,23 @@ module vilmo_d_ctrl (
         // The ramp ends with the code at 0, because the ceiling is several times
         // the balance code of a light load at ff.
         RAMP:
-          if (!below) begin
+          if (!below && dwell >= WAKE_DWELL) begin
+            mode   <= SEARCH;
+            shift  <= HEAVY_SHIFT;
+            rising <= 1'b0;
+          end else if (!below) begin
             mode   <= SEARCH;
             shift  <= WAKE_SHIFT;
             rising <= 1'b0;
             level  <= '0;
+          end else if (dwell >= WAKE_DWELL) begin
+            dwell  <= (dwell == 6'd63) ? WAKE_DWELL : dwell + 6'd1;
+            if (dwell[0])
+              level <= climb(level, 11'd16);
           end else begin
             level  <= ramp_top;
+            if (level == WAKE_CEILING)
+              dwell <= dwell + 6'd1;
           end
 
         // search, halving at each reversal

@@ -255,6 +255,7 @@ module vilmo_d_loop_tb;
     wake(LOAD_LOW, "100u");
     step(LOAD_HIGH, "5m");
     step(LOAD_LOW, "100u_after");
+    wake(LOAD_HIGH, "5m");
   endtask
 
   initial begin

@@ -24,6 +24,7 @@ BENCHES = {
         "expected": ["undershoot_mv", "overshoot_mv", "limit_cycle_mv",
                      "wake_time_us", "wake_peak_ma", "failed_checks"],
         "failures": "failed_checks",
+        "variants": ["tap", "integrator"],
     },
     "reset": {
         "sources":  ["vilmo_d_reset_tb.sv", "vilmo_d_ctrl.sv"],
@@ -91,6 +92,22 @@ def run(name, folder, extra=()):
     figures, problems = parse_figures(simulation.stdout, bench["expected"], bench["failures"])
     if simulation.returncode != 0:
         problems.append(f"vvp exited with {simulation.returncode}")
+    # stand-in controllers of the plan's review, printed beside the RTL's
+    # figures; they fail by design and only their figures are read
+    for variant in bench.get("variants", []):
+        prefix = f"{variant}_"
+        shown = subprocess.run(["vvp", "-n", str(binary), f"+variant={variant}"],
+                               capture_output=True, text=True)
+        expected = [prefix + figure for figure in bench["expected"]]
+        _, missing = parse_figures(shown.stdout, expected, "")
+        for line in shown.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match and match.group(1).startswith(prefix):
+                print(line)
+        if shown.returncode != 0:
+            missing.append(f"vvp +variant={variant} exited with {shown.returncode}")
+        problems.extend(missing)
+
     for problem in problems:
         print(f"# {name}: {problem}")
     return 1 if problems else 0
