@@ -14,7 +14,7 @@ xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0)
 vload_set load_set   0   dc 0.1m
 
-.option klu bypass=1
+.option klu
 
 .control
 save vout vsense#branch vload_sense#branch

@@ -21,7 +21,7 @@ vendrive  enb_drive  0   pwl(
 +  {4.505u + sleep}  {vdd}  {4.506u + sleep}   0 )
 vload_set load_set   0   dc 1m
 
-.option klu bypass=1
+.option klu
 
 .control
 save vin en vout

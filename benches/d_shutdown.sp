@@ -14,7 +14,7 @@ xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0  4.505u 0  4.506u {vdd})
 vload_set load_set   0   dc 5m
 
-.option klu bypass=1
+.option klu
 
 .control
 save vout vsense#branch
