@@ -13,21 +13,23 @@ VILMO-D re-wake after a sleep, gate-level controller
 
 xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 
-* awake from 0.5 us at 1 mA, EN falls at 4.5 us and rises after the sleep
+* awake from 0.5 us at 1 mA, EN falls at 3.5 us and rises after the sleep
 vendrive  enb_drive  0   pwl(
 +  0                 {vdd}
 +  0.505u            {vdd}  0.506u             0
-+  4.505u            0      4.506u             {vdd}
-+  {4.505u + sleep}  {vdd}  {4.506u + sleep}   0 )
++  3.505u            0      3.506u             {vdd}
++  {3.505u + sleep}  {vdd}  {3.506u + sleep}   0 )
 vload_set load_set   0   dc 1m
 
-.option klu
+* Device bypass roughly halves the time of the cells' transistors, whose
+* nodes sit still between clock edges.
+.option klu bypass=1
 
 .control
 save vin en vout
 
-* 6 us after the last EN rise
-let stop = 10.5u + sleep
+* 5.5 us after the last EN rise
+let stop = 9u + sleep
 tran 1n $&stop 0 5n
 
 let vin  = v(vin)

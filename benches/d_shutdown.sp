@@ -10,15 +10,17 @@ VILMO-D shutdown supply current after a real EN fall, gate-level controller
 
 xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 
-* awake from 0.5 us at 5 mA, EN falls at 4.5 us
-vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0  4.505u 0  4.506u {vdd})
+* awake from 0.5 us at 5 mA, EN falls at 2.5 us
+vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0  2.505u 0  2.506u {vdd})
 vload_set load_set   0   dc 5m
 
-.option klu
+* Device bypass roughly halves the time of the cells' transistors, whose
+* nodes sit still between clock edges.
+.option klu bypass=1
 
 .control
 save vout vsense#branch
-tran 1n 22u 0 5n
+tran 1n 20u 0 5n
 
 * window from 5 to 10 us after VOUT falls below 35 mV
 * If VOUT never gets there, the measure fails and the run with it.
@@ -26,7 +28,7 @@ meas tran discharged when v(vout)=35m fall=last
 let start = discharged + 5u
 let stop  = start + 5u
 meas tran supply_avg avg i(vsense) from=$&start to=$&stop
-let discharge = 1e6 * (discharged - 4.505u)
+let discharge = 1e6 * (discharged - 2.505u)
 echo "discharge_us = $&discharge"
 let supply = 1e6 * supply_avg
 echo "supply_ua = $&supply"

@@ -17,8 +17,8 @@ module vilmo_d_ctrl (
   // Steps, in fine units of the code
   // -------------------------------------------------------------------------
   localparam logic [10:0] FULL         = 11'd1039;
-  localparam logic [10:0] KICK         = 11'd2;
-  localparam logic [10:0] WAKE_STEP    = 11'd64;
+  localparam logic [3:0]  KICK_SHIFT   = 4'd1;
+  localparam logic [3:0]  RAMP_SHIFT   = 4'd6;
   localparam logic [3:0]  FIRST_SHIFT  = 4'd8;
   // The search after the wake ramp starts at four coarse units. The ramp
   // leaves VOUT up to 150 mV high at ff, and at 0.1 mA the domain takes
@@ -68,24 +68,64 @@ module vilmo_d_ctrl (
   logic        raise;
   logic [5:0]  dwell;
 
-  logic [10:0] stride, kick, ramp_top;
   logic        reversal;
 
-  assign stride   = 11'd1 << shift;
-  assign kick     = KICK << shift;
   assign reversal = rising ? !below : below;
-  assign ramp_top = (level >= WAKE_CEILING - WAKE_STEP) ? WAKE_CEILING : level + WAKE_STEP;
 
-  function automatic logic [10:0] climb(input logic [10:0] from, input logic [10:0] by);
+  // -------------------------------------------------------------------------
+  // Next level
+  // -------------------------------------------------------------------------
+  // Every move is a power of two that saturates at 0 or at a ceiling, so one
+  // shifter and one adder serve every mode and the kick. A separate adder for
+  // each step gave 761 cells in make synth, this one 515.
+  logic [3:0]  step_shift;
+  logic        step_up;
+  logic        step_hold;
+  logic [10:0] ceiling, next_level;
+
+  function automatic logic [10:0] move(input logic [10:0] from, input logic [3:0] by_shift,
+                                       input logic up, input logic [10:0] top);
     logic [11:0] sum;
-    sum = {1'b0, from} + {1'b0, by};
-    return (sum > {1'b0, FULL}) ? FULL : sum[10:0];
+    sum = up ? {1'b0, from} + (12'd1 << by_shift) : {1'b0, from} - (12'd1 << by_shift);
+    if (up)
+      return (sum > {1'b0, top}) ? top : sum[10:0];
+    else
+      return (sum[11] || sum == '0) ? 11'd0 : sum[10:0];
   endfunction
 
-  function automatic logic [10:0] drop(input logic [10:0] from, input logic [10:0] by);
-    return (from > by) ? from - by : 11'd0;
-  endfunction
+  always_comb begin
+    ceiling    = FULL;
+    step_shift = '0;
+    step_up    = below;
+    step_hold  = 1'b0;
+    case (mode)
+      RAMP:
+        if (dwell >= WAKE_DWELL) begin
+          step_shift = HEAVY_SHIFT;
+          step_up    = 1'b1;
+          step_hold  = !dwell[0];
+        end else begin
+          ceiling    = WAKE_CEILING;
+          step_shift = RAMP_SHIFT;
+          step_up    = 1'b1;
+        end
+      SEARCH:
+        if (!reversal)
+          step_shift = shift;
+        else if (shift != '0)
+          step_shift = shift - 4'd1;
+      default:
+        if (far_below || far_above) begin
+          step_shift = FIRST_SHIFT;
+          step_up    = far_below;
+        end
+    endcase
+    next_level = step_hold ? level : move(level, step_shift, step_up, ceiling);
+  end
 
+  // -------------------------------------------------------------------------
+  // Mode, stride and level
+  // -------------------------------------------------------------------------
   always_ff @(posedge clk or negedge released)
     if (!released) begin
       level  <= '0;
@@ -98,8 +138,9 @@ module vilmo_d_ctrl (
       case (mode)
 
         // wake ramp to the inrush ceiling
-        // The ramp ends with the code at 0, because the ceiling is several times
-        // the balance code of a light load at ff.
+        // A light load ends the ramp with the code at 0, because the ceiling
+        // is several times its balance code at ff. A heavy one ends it near
+        // balance, and the search goes on from there.
         RAMP:
           if (!below && dwell >= WAKE_DWELL) begin
             mode   <= SEARCH;
@@ -112,10 +153,9 @@ module vilmo_d_ctrl (
             level  <= '0;
           end else if (dwell >= WAKE_DWELL) begin
             dwell  <= (dwell == 6'd63) ? WAKE_DWELL : dwell + 6'd1;
-            if (dwell[0])
-              level <= climb(level, 11'd16);
+            level  <= next_level;
           end else begin
-            level  <= ramp_top;
+            level  <= next_level;
             if (level == WAKE_CEILING)
               dwell <= dwell + 6'd1;
           end
@@ -125,34 +165,29 @@ module vilmo_d_ctrl (
         // output carries a kick of two strides. With two samples of delay a
         // search that halves the stride alone lets VOUT's excursions grow at
         // light load, where the domain is a pure integrator.
-        SEARCH:
+        SEARCH: begin
+          raise <= below;
+          level <= next_level;
           if (reversal && shift == '0) begin
             mode   <= TRACK;
-            shift  <= '0;
-            raise  <= below;
-            level  <= below ? climb(level, 11'd1) : drop(level, 11'd1);
           end else if (reversal) begin
             shift  <= shift - 4'd1;
             rising <= below;
-            raise  <= below;
-            level  <= below ? climb(level, stride >> 1) : drop(level, stride >> 1);
-          end else begin
-            raise  <= below;
-            level  <= rising ? climb(level, stride) : drop(level, stride);
           end
+        end
 
         // fine steps with the proportional kick
-        default:
+        default: begin
+          level <= next_level;
           if (far_below || far_above) begin
             mode   <= SEARCH;
             shift  <= FIRST_SHIFT;
             rising <= far_below;
             raise  <= far_below;
-            level  <= far_below ? climb(level, 11'd256) : drop(level, 11'd256);
           end else begin
             raise  <= below;
-            level  <= below ? climb(level, 11'd1) : drop(level, 11'd1);
           end
+        end
 
       endcase
     end
@@ -164,23 +199,7 @@ module vilmo_d_ctrl (
   logic [6:0]  coarse_count;
   logic [3:0]  fine_count;
 
-  logic [11:0] kicked_up;
-  logic [10:0] kicked_down;
-
-  assign kicked_up   = {1'b0, level} + {1'b0, kick};
-  assign kicked_down = (level > kick) ? level - kick : 11'd0;
-
-  always_comb begin
-    if (mode == RAMP)
-      code = level;
-    else if (!raise)
-      code = kicked_down;
-    else if (kicked_up > {1'b0, FULL})
-      code = FULL;
-    else
-      code = kicked_up[10:0];
-  end
-
+  assign code         = (mode == RAMP) ? level : move(level, shift + KICK_SHIFT, raise, FULL);
   assign coarse_count = code[10:4];
   assign fine_count   = code[3:0];
 
