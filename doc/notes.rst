@@ -687,3 +687,57 @@ gets no ports. The controller's wrapper for d_cosim therefore passes the 79
 unit drives in three ports of 32, 32 and 15 bits, which d_cosim joins into
 the one output vector of a single instance. Verilator through vlnggen was
 tried as well, and its shim takes ports of at most 64 bits.
+
+54 VILMO-D Wake-Up Into a Heavy Load
+------------------------------------
+
+The wake ramp stops at 15 coarse units to hold the inrush near 10 mA, and it
+handed over to the search only once VOUT passed the target. At tt those units
+carry about 5.4 mA with VOUT near 0 V, so a 5 mA load held VOUT at 0.07 V for
+the whole run and the ramp never ended (d_steady, tt, 5 mA: -95% error, and
+-97% at 1.70 V and -20 C). After 24 cycles at the ceiling the ramp now goes on
+by one coarse unit every second cycle, so the array carries little more than
+the load, and when VOUT arrives the search starts at one coarse unit from the
+code reached instead of from 0. The loop model wakes at 5 mA in 2.05 us at ss
+with a peak of 7.5 mA, the light loads are unchanged, and d_steady at tt holds
+0.19% at most at 5 mA.
+
+55 Gate-Level Simulation Time
+-----------------------------
+
+The synthesised controller on the kit's cell transistors dominates the
+gate-level benches. Alone, 0.5 us of clocked operation took 376 s with the
+default Sparse solver, 149 s with KLU and 109 s with KLU and device bypass
+(netlist of commit f829563, 660 cells, 4834 transistors, tt, one thread). Most
+of the rest is device evaluation, about 2 to 3 us per BSIM4 instance and
+iteration, with 40 to 50 time points and about six Newton iterations a cycle.
+Looser tolerances (chgtol 1e-13, trtol 50) left the controller on wrong codes,
+so the defaults stay. ABC now maps for area, and every step of the level,
+with the kick, goes through one shifter and adder: the controller is 512
+cells, against 761 with one adder for each step, and its codes are the same
+over 300,000 random cycles with resets. 300 cycles of a draft of the shared
+adder alone (469 cells) still took 770 s, so the gate-level benches are kept
+to a few microseconds awake.
+
+56 VILMO-D Load Step Late in a Search
+-------------------------------------
+
+In the whole duty cycle at fast_hot the 5 mA step came while the controller
+was still searching after the 1 mA wake-up, with its stride down to a few
+fine units. The search reacts only to the target comparator, so it went on
+adding a few fine units a cycle while FAR_BELOW stayed set, and VOUT fell to
+30 mV before the code caught up (d_cycle, fast_hot, schematic: 83% error).
+The loop model now has the case, a 5 mA step 1.5 and 2.5 us after a 0.1 mA
+wake-up: VOUT falls by 1.40 V at ss, 1.21 V at tt and 0.72 V at ff. The case
+is counted as a listed miss of the model (listed_misses) and stands in
+signoff/pending as vilmo_d_late_step.
+
+Three changes were tried on the model, each against all of its cases. A far
+tap firing in the direction of travel for 4, 8 or 16 cycles restarted the
+search at its first stride: the late steps held 137 to 726 mV at 8 cycles, but
+at a light load VOUT stays beyond a tap for many cycles and the restarts rang
+at 300 mV. Doubling the stride instead, once the tap had fired for 1 to 6
+cycles, rang at every load (limit cycles of 100 to 470 mV). Ending every
+search after 16 to 63 cycles in the tracking mode, which answers the far
+taps, left 4 to 12 failed checks. A search whose own excursions stay inside
+the 2% taps is needed before the taps can steer it.

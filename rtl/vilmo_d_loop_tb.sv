@@ -185,6 +185,18 @@ module vilmo_d_loop_tb;
     end
   endtask
 
+  // a case whose fault is known and not yet fixed: printed and counted, but
+  // not among the failed checks
+  integer listed_misses = 0;
+
+  task automatic report_listed(input string name, input real value, input real limit);
+    $display("%s%s = %0.3f", prefix, name, value);
+    if (value > limit) begin
+      listed_misses++;
+      $display("# %s%s misses its limit of %0.3f (listed)", prefix, name, limit);
+    end
+  endtask
+
   task automatic hold(input real duration);
     settled_on = 1'b0;
     #(duration - 2000.0);
@@ -239,6 +251,28 @@ module vilmo_d_loop_tb;
     if (cycle_mv > worst_cycle) worst_cycle = cycle_mv;
   endtask
 
+  // load step into a search still under way after a light-load wake-up
+  // The search keeps its small stride while VOUT falls past the lower tap,
+  // so VOUT can collapse. The case is a listed miss until the search is
+  // mended.
+  task automatic late_step(input real delay, input string tag);
+    real droop_mv, cycle_mv;
+    rst_n     = 1'b0;
+    vout      = 0.0;
+    load_from = LOAD_LOW;
+    load_to   = LOAD_LOW;
+    #(3.3 * PERIOD);
+    rst_n = 1'b1;
+    #(delay);
+    set_load(LOAD_HIGH);
+    watch_reset();
+    hold(6000.0);
+    droop_mv = (TARGET - watch_min) * 1000.0;
+    cycle_mv = (settled_max - settled_min) * 1000.0;
+    report_listed({"late_undershoot_", corner_name, "_", tag, "_mv"}, droop_mv, DROOP_LIMIT);
+    report_listed({"limit_cycle_", corner_name, "_late_", tag, "_mv"}, cycle_mv, CYCLE_LIMIT);
+  endtask
+
   // -------------------------------------------------------------------------
   // Corners and cases
   // -------------------------------------------------------------------------
@@ -256,6 +290,8 @@ module vilmo_d_loop_tb;
     step(LOAD_HIGH, "5m");
     step(LOAD_LOW, "100u_after");
     wake(LOAD_HIGH, "5m");
+    late_step(1500.0, "1500ns");
+    late_step(2500.0, "2500ns");
   endtask
 
   initial begin
@@ -278,6 +314,7 @@ module vilmo_d_loop_tb;
     $display("%swake_time_us = %0.3f", prefix, worst_wake);
     $display("%swake_peak_ma = %0.3f", prefix, worst_peak);
     $display("%sfailed_checks = %0d", prefix, failures);
+    $display("%slisted_misses = %0d", prefix, listed_misses);
 
     if (failures > 0 && variant == "rtl")
       $fatal(1, "%0d loop checks failed", failures);

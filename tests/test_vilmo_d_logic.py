@@ -29,6 +29,7 @@ def test_missing_figure_fails():
     text = "undershoot_mv = 163.6\novershoot_mv = 295.7\nfailed_checks = 0\n"
     _, problems = logic.parse_figures(text, LOOP["expected"], LOOP["failures"])
     assert sorted(problems) == ["missing figure limit_cycle_mv",
+                                "missing figure listed_misses",
                                 "missing figure wake_peak_ma",
                                 "missing figure wake_time_us"]
 

@@ -22,7 +22,7 @@ BENCHES = {
         "sources":  ["vilmo_d_loop_tb.sv", "vilmo_d_ctrl.sv"],
         "defines":  [],
         "expected": ["undershoot_mv", "overshoot_mv", "limit_cycle_mv",
-                     "wake_time_us", "wake_peak_ma", "failed_checks"],
+                     "wake_time_us", "wake_peak_ma", "failed_checks", "listed_misses"],
         "failures": "failed_checks",
         "variants": ["tap", "integrator"],
     },

@@ -34,6 +34,9 @@ whole wake, step and sleep sequences. Its parameters are fitted at each corner
 from simulations of the blocks, and it runs the duty-cycle records that are
 too long for transistors. The datasheet is doc/datasheet.rst.
 
+VILMO-D, a digital LDO for the same domain that shares this error budget, is
+described in section 6.
+
 ## 1 Block Diagram
 
 ```
@@ -182,16 +185,18 @@ off.
 
 The whole duty cycle at typical runs with the first command and prints its
 figures. The second makes build/venv from requirements.txt, draws the core into
-build/gds, extracts it, runs the unit tests, then `signoff run` on every
-configuration in signoff/, and prints signoff/pending. CI (.ci/run) calls the
-second.
+build/gds, extracts it, builds VILMO-D's controller for d_cosim and through
+Yosys, types out its switch array, runs the unit tests, then `signoff run` on
+every configuration in signoff/, which signs off both regulators, and prints
+signoff/pending. CI (.ci/run) calls the second.
 
 ```
 make cycle
 make check
 ```
 
-`make budget` prints the error budget with every block size and its reason.
+`make budget` prints the error budgets of both regulators with every block
+size and its reason.
 `make crossings` runs the process and passive crossings, outside CI, and
 writes the crossings table (VILMO at the Crossings). `make records` fits the
 behavioural model at tt, slow_cold and fast_hot and runs 1,000 duty cycles on
@@ -205,7 +210,9 @@ written from the run folder by `python3 -m vilmo.characteristics` and
 The project needs ngspice 45, OpenVAF (the openvaf-reloaded build installed as
 `openvaf`) for the Verilog-A model, the SKY130 kit under PDK_ROOT, Python 3
 with the packages of requirements.txt, a Python with the klayout module named
-by PYTHON_EXE, and `signoff`, the sign-off command of this machine image
+by PYTHON_EXE, Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for
+d_cosim) and Yosys with read_slang for VILMO-D's controller, and `signoff`,
+the sign-off command of this machine image
 (`signoff help`), which also runs Magic and netgen for DRC, LVS and extraction.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
@@ -214,10 +221,12 @@ everything that failed stands in signoff/pending.
 
 | Folder  | Contents                                                          |
 |---------|-------------------------------------------------------------------|
-| spice/  | the six blocks and the top level                                  |
+| spice/  | the blocks and top levels of both regulators, and the script of VILMO-D's array |
+| rtl/    | VILMO-D's controller, its d_cosim wrapper, loop model and reset benches, synthesis script |
 | model/  | the Verilog-A model, compiled into build/model by OpenVAF          |
 | benches/| the testbench fixture and the plain ngspice decks                 |
 | layout/ | the klayout.db script of the drawn core and its picture           |
+| vilmo_d/| VILMO-D's measurements, error budget, logic bench runner and gate-level netlist writer |
 | vilmo/  | measurements, error budget, finger merging, crossings table, block fits and model bench, duty-cycle records, datasheet table and curves |
 | signoff/| the configurations, the copied limits and the pending list        |
 | tests/  | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
