@@ -6,7 +6,7 @@ VILMO-D re-wake after a sleep, gate-level controller
 .include ../spice/vilmo_d_array.spice
 .include ../build/vilmo_d/vilmo_d_ctrl_gl.spice
 .include fixture.spice
-.include d_clock.spice
+.include d_clock_held.spice
 
 .param sleep=1u
 .csparam sleep=sleep
@@ -14,6 +14,10 @@ VILMO-D re-wake after a sleep, gate-level controller
 xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 
 * awake from 0.5 us at 1 mA, EN falls at 3.5 us and rises after the sleep
+* The host stops the clock from 0.5 us after EN falls to 0.5 us before it
+* rises, so both EN edges meet a running clock. A sleep of 1 us keeps it
+* running throughout.
+.param hold_from=4.015u hold_to={3.015u + sleep}
 vendrive  enb_drive  0   pwl(
 +  0                 {vdd}
 +  0.505u            {vdd}  0.506u             0

@@ -6,11 +6,16 @@ VILMO-D shutdown supply current after a real EN fall, gate-level controller
 .include ../spice/vilmo_d_array.spice
 .include ../build/vilmo_d/vilmo_d_ctrl_gl.spice
 .include fixture.spice
-.include d_clock.spice
+.include d_clock_held.spice
 
 xdut      vin        0   en  vref  ibias  clk  vout  vilmo_d
 
 * awake from 0.5 us at 5 mA, EN falls at 2.5 us
+* The host stops the clock 0.5 us after EN falls, so the window holds
+* leakage alone; the clock edges on the CLK pin draw nothing from VIN
+* while the clock gate is shut.
+.param hold_from=3.015u hold_to=1
+
 vendrive  enb_drive  0   pwl(0 {vdd}  0.505u {vdd}  0.506u 0  2.505u 0  2.506u {vdd})
 vload_set load_set   0   dc 5m
 
