@@ -231,3 +231,102 @@ everything that failed stands in signoff/pending.
 | signoff/| the configurations, the copied limits and the pending list        |
 | tests/  | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/    | datasheet with its table and curves, design review, design notes, crossings table, duty-cycle records and layout picture |
+
+## 6 VILMO-D, the Digital LDO
+
+VILMO-D regulates the same 1.40 V domain from the same supply with a clocked
+loop. Three StrongARM comparators with SR latches compare the taps of a
+res_high_po divider with VREF at every rising edge of a 50 MHz clock: FB at
+the target, FBH and FBL 2% below and above it. A synthesised controller turns
+their decisions into a thermometer code for 64 coarse and 15 fine PMOS
+switch units, each fine unit a sixteenth of a coarse one. After a wake ramp
+bounded near 10 mA, a search whose stride halves at each reversal of the
+target comparator runs down to single fine steps, and the loop then tracks in
+fine steps with a kick of two steps in the sign of the error. A 2% tap that
+fires sends it back to the search. Each unit's gate stage runs on VIN and
+holds its switch off while EN is low, whatever the controller drives. The
+enable block gates the logic supply and the clock, clamps the logic rail,
+resets the controller from EN and releases it after the rail is up, and
+discharges VOUT while asleep, behind the same VIN lockout as VILMO.
+
+### 6.1 Block Diagram
+
+```
+  VIN ──┬───────────────────────────┬───────────────────────────────┬──────
+        │                           │                               │
+  EN ──► vilmo_d_enable ──ENI──────────────────────────────────► vilmo_d_array ──► VOUT
+  CLK ─►  (lockout, logic rail VDDL, │ CLKG, RSTN, VDDL              (64 + 15 units,   │
+  IBIAS ►  clock gate, reset,        ▼                                gate stages)     │
+  VREF ─►  VOUT discharge)    vilmo_d_cmp x3 ──► vilmo_d_ctrl ──C63..C0, F14..F0──►    │
+             │                 ▲  BELOW, FAR_BELOW, FAR_ABOVE                          │
+  VREF ──────┴─────────────────┤                                                        │
+                               └── FBH, FB, FBL ── vilmo_d_divider ◄───────────────────┘
+```
+
+The blocks and their ports are listed in the following table. Every block is a
+hand-written SPICE subcircuit, except the array, which spice/vilmo_d_array.py
+writes from the two unit cells, and the controller, which is SystemVerilog.
+None is drawn yet.
+
+| Block           | File                          | Ports                                             |
+|-----------------|-------------------------------|---------------------------------------------------|
+| vilmo_d         | spice/vilmo_d.spice           | VIN VSS EN VREF IBIAS CLK VOUT                    |
+| vilmo_d_enable  | spice/vilmo_d_enable.spice    | VIN VSS EN VREF IBIAS CLK VOUT VDDL CLKG RSTN ENI |
+| vilmo_d_divider | spice/vilmo_d_divider.spice   | VOUT FBH FB FBL VSS                               |
+| vilmo_d_cmp     | spice/vilmo_d_cmp.spice       | VIN VSS CLK INP INN OUT                           |
+| vilmo_d_ctrl    | rtl/vilmo_d_ctrl.sv           | clk rst_n below far_below far_above coarse fine   |
+| vilmo_d_array   | spice/vilmo_d_array.spice     | VIN VSS VOUT EN C63..C0 F14..F0                   |
+| vilmo_d_unit_coarse, vilmo_d_unit_fine | spice/vilmo_d_unit_coarse.spice, spice/vilmo_d_unit_fine.spice | VIN VSS VOUT D EN |
+
+The function benches run the controller's RTL in Icarus through ngspice's
+d_cosim (benches/d_ctrl_rtl.spice). The ground-current, shutdown and re-wake
+benches run its netlist from Yosys (read_slang, sky130_fd_sc_hd, `make
+synth`) on the cells' transistors, which vilmo_d/gatelevel.py writes as a
+SPICE subcircuit. The loop's behaviour was first settled on a discrete-time
+model around the RTL (rtl/vilmo_d_loop_tb.sv), which `python3 -m
+vilmo_d.logic loop` runs at the ss, tt and ff unit currents.
+
+### 6.2 Results
+
+The figures in the following table come from `signoff run
+signoff/vilmo_d.toml` on commit 38f8b92 (the rows) and from `python3 -m
+vilmo_d.logic loop` (the loop model). Every block is simulated from its
+schematic. The function benches run the controller's RTL, and the rows marked
+gate level run its synthesised netlist on the cells' transistors. Min and Max
+are taken over the corners and parameters that each row runs, and Typ is the
+tt corner at the row's first load. The run ends SIGNOFF OPEN: the rows marked
+"no" are not met and stand in signoff/pending with their causes, as do the
+parts of VILMO-D not yet built.
+
+| Row                 | Condition                               | Min    | Typ    | Max    | Limit        | Unit | Met |
+|---------------------|-----------------------------------------|--------|--------|--------|--------------|------|-----|
+| function_typical    | whole duty cycle, tt                    |        | 1.04   |        | at most 2.5  | %    | yes |
+| function_corners    | whole duty cycle                        | 1.04   | 1.04   | 83.19  | at most 2.5  | %    | no  |
+| wake_time           | 1 mA                                    | 2.98   | 2.98   | 5.16   | at most 5    | us   | no  |
+| wake_light          | 0.1 mA                                  | 1.41   | 1.86   | 2.45   | at most 5    | us   | yes |
+| wake_peak_current   | 0.1 and 1 mA                            | 3.70   | 5.56   | 14.67  | at most 10   | mA   | no  |
+| undershoot          | 0.1 to 5 mA, 100 ns                     | 131    | 210    | 210    | at most 400  | mV   | yes |
+| overshoot           | 5 to 0.1 mA, 100 ns                     | 104    | 164    | 259    | at most 400  | mV   | yes |
+| limit_cycle         | 0.1, 1 and 5 mA                         | 1.4    | 4.7    | 15.1   | at most 21   | mV   | yes |
+| vout_accuracy       | tt, 1.70 to 1.95 V, -20 to 85 C         | -0.28  |        | -0.09  | within 2.5   | %    | yes |
+| ground_current      | 0.1 mA, tt, gate level                  |        | 140.95 |        | at most 60   | uA   | no  |
+| shutdown_current    | 85 C, fast_hot, gate level              |        |        | 0.61   | at most 0.5  | uA   | no  |
+| rewake_time         | 1 and 100 us of sleep, tt, gate level   |        | (1)    |        | at most 5    | us   | no  |
+| psrr_1k             | 5 mA, quasi-static                      | 46.4   | 74.2   | 74.2   | at least 35  | dB   | yes |
+| ramp_peak           | 10 us ramp, EN high, 1 mA               | 4.82   | 4.82   | (2)    | at most 2.5  | %    | no  |
+| ramp_time           | 10 us ramp, EN high, 1 mA               | 3.36   | 3.36   | (2)    | at most 5    | us   | no  |
+
+(1) After 1 us of sleep VOUT is still outside its 1% band 5.5 us after EN
+rises: the gate-level loop swings by 50 to 80 mV, where the RTL loop holds
+4 mV. (2) At fast_hot VOUT has not settled 10 us after the ramp. At
+slow_cold the ramp peaks at 6.49% and takes 4.24 us.
+
+The loop model holds undershoot and overshoot to 150 and 295 mV, the limit
+cycle to 8.4 mV, the wake-up to 2.83 us and its peak to 9.5 mA over the ss, tt
+and ff unit currents, and passes its self-checks. Its stand-ins of the plan's
+first version show findings 25 and 26: a coarse mode ending on the 2% tap
+overshoots by 350 mV and draws 31 mA to wake, and a pure integrator on coarse
+units holds 163 mV peak to peak. A 5 mA step that lands late in a search drops
+VOUT by up to 1.40 V in the model. That case is a listed miss (design note
+56), and it is the fault behind the fast_hot rows. The reset test passes on
+the RTL and on the gate netlist in Icarus.
