@@ -496,7 +496,7 @@ cells' transistors where the table says gate level.
        comparator, down to single fine steps, and only then tracks. After
        the wake ramp it starts at four coarse units (design note 51).
      - Loop model: the tap stand-in overshoots by 350 mV and needs 31 mA to
-       wake, the RTL stays at 139 and 295 mV and 9.3 mA. Rows undershoot,
+       wake, the RTL stays at 150 and 295 mV and 9.5 mA. Rows undershoot,
        overshoot, wake_time and wake_light at every corner (d_step,
        d_wake), and model_undershoot, model_overshoot and model_wake.
    * - 26
@@ -514,9 +514,9 @@ cells' transistors where the table says gate level.
      - Each unit's gate stage is a NAND on VIN with EN at the foot of its
        stack, so a low EN holds the switch off whatever the controller
        drives, and the controller's outputs meet only gates.
-     - Row shutdown_current at 85 C at every corner, gate level
-       (d_shutdown), and the d_enable bench's sleep currents of block and
-       array.
+     - Row shutdown_current at 85 C at fast_hot, gate level (d_shutdown,
+       0.61 uA against 0.5 uA, in signoff/pending), and the d_enable bench's
+       sleep currents of block and array.
    * - 28
      - A wake-up after a short sleep starts from the last code.
      - medium
@@ -524,13 +524,16 @@ cells' transistors where the table says gate level.
        clamped while EN is low, and a timer on the rail releases reset
        about 40 ns after the rail is up, through the controller's two-stage
        synchroniser.
-     - Row rewake_time after 1 and 100 us of sleep at every corner, gate
-       level (d_rewake), the reset test in Icarus on the RTL and the gate
-       netlist (row reset_unknowns), and the d_enable bench's order of
-       rail, reset and clock.
+     - Row rewake_time after 1 and 100 us of sleep at tt, gate level
+       (d_rewake, in signoff/pending), the reset test in Icarus on the RTL
+       and the gate netlist (row reset_unknowns), and the d_enable bench's
+       order of rail, reset and clock.
    * - 29
      - PSRR at 1 kHz and gate-level benches against CI's time.
      - medium
      - PSRR is taken quasi-statically from a 50 mV VIN step at 5 mA, and the
        gate-level benches run a few hundred cycles.
-     - Row psrr_1k at every corner (d_psrr), and the time of the CI run.
+     - Row psrr_1k at every corner (d_psrr, 46.4 dB at least), and the time
+       of the CI run. The gate-level runs take 20 to 50 minutes each, so the
+       shutdown and re-wake rows run at one corner and the rest stand in
+       signoff/pending (design note 55).
