@@ -524,8 +524,8 @@ cells' transistors where the table says gate level.
        clamped while EN is low, and a timer on the rail releases reset
        about 40 ns after the rail is up, through the controller's two-stage
        synchroniser.
-     - Row rewake_time after 1 and 100 us of sleep at tt, gate level
-       (d_rewake, in signoff/pending), the reset test in Icarus on the RTL
+     - Row rewake_time after 1 us of sleep at tt, gate level (d_rewake, in
+       signoff/pending, as is the sleep of 100 us), the reset test in Icarus on the RTL
        and the gate netlist (row reset_unknowns), and the d_enable bench's
        order of rail, reset and clock.
    * - 29

@@ -311,7 +311,7 @@ parts of VILMO-D not yet built.
 | vout_accuracy       | tt, 1.70 to 1.95 V, -20 to 85 C         | -0.28  |        | -0.09  | within 2.5   | %    | yes |
 | ground_current      | 0.1 mA, tt, gate level                  |        | 140.95 |        | at most 60   | uA   | no  |
 | shutdown_current    | 85 C, fast_hot, gate level              |        |        | 0.61   | at most 0.5  | uA   | no  |
-| rewake_time         | 1 and 100 us of sleep, tt, gate level   |        | (1)    |        | at most 5    | us   | no  |
+| rewake_time         | 1 us of sleep, tt, gate level           |        | (1)    |        | at most 5    | us   | no  |
 | psrr_1k             | 5 mA, quasi-static                      | 46.4   | 74.2   | 74.2   | at least 35  | dB   | yes |
 | ramp_peak           | 10 us ramp, EN high, 1 mA               | 4.82   | 4.82   | (2)    | at most 2.5  | %    | no  |
 | ramp_time           | 10 us ramp, EN high, 1 mA               | 3.36   | 3.36   | (2)    | at most 5    | us   | no  |
