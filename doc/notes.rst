@@ -741,3 +741,17 @@ cycles, rang at every load (limit cycles of 100 to 470 mV). Ending every
 search after 16 to 63 cycles in the tracking mode, which answers the far
 taps, left 4 to 12 failed checks. A search whose own excursions stay inside
 the 2% taps is needed before the taps can steer it.
+
+57 VILMO-D Misses Without a Fix Yet
+-----------------------------------
+
+Four rows missed in the run of commit 38f8b92 (schematic, controller on its
+cells' transistors where marked) have no fix yet and stand in
+signoff/pending. The ground current at tt is 140.95 uA against a budget of
+36.5 uA, and the split between the clock gate, the clock tree and the
+controller's logic has not been measured. The shutdown current at fast_hot
+and 85 C is 0.61 uA, not yet split between the logic header, the array and
+the enable block. On the gate netlist the loop swings by 50 to 80 mV where the
+RTL loop holds 4 mV, so a re-wake after 1 us of sleep has not settled 5.5 us
+after EN rises; the cause is not known. The 10 us supply ramp peaks 4.8% above
+the settled VOUT at tt, because the wake ramp arrives with several mA to spare.

@@ -211,15 +211,20 @@ module vilmo_d_loop_tb;
     load_start = $realtime;
   endtask
 
-  task automatic wake(input real level, input string tag);
-    real wake_time, cycle_mv;
-    rst_n = 1'b0;
-    vout  = 0.0;
+  // domain discharged, controller reset, then enabled into a steady load
+  task automatic enable_into(input real level);
+    rst_n     = 1'b0;
+    vout      = 0.0;
     load_from = level;
     load_to   = level;
     #(3.3 * PERIOD);
     rst_n      = 1'b1;
     enabled_at = $realtime;
+  endtask
+
+  task automatic wake(input real level, input string tag);
+    real wake_time, cycle_mv;
+    enable_into(level);
     watch_reset();
     hold(6000.0);
     wake_time = (last_outside - enabled_at) / 1000.0;
@@ -257,12 +262,7 @@ module vilmo_d_loop_tb;
   // mended.
   task automatic late_step(input real delay, input string tag);
     real droop_mv, cycle_mv;
-    rst_n     = 1'b0;
-    vout      = 0.0;
-    load_from = LOAD_LOW;
-    load_to   = LOAD_LOW;
-    #(3.3 * PERIOD);
-    rst_n = 1'b1;
+    enable_into(LOAD_LOW);
     #(delay);
     set_load(LOAD_HIGH);
     watch_reset();

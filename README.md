@@ -290,7 +290,8 @@ vilmo_d.logic loop` runs at the ss, tt and ff unit currents.
 
 The figures in the following table come from `signoff run
 signoff/vilmo_d.toml` on commit 38f8b92 (the rows) and from `python3 -m
-vilmo_d.logic loop` (the loop model). Every block is simulated from its
+vilmo_d.logic loop` on commit 7a32337 (the loop model, whose controller is
+that of commit 38f8b92). Every block is simulated from its
 schematic. The function benches run the controller's RTL, and the rows marked
 gate level run its synthesised netlist on the cells' transistors. Min and Max
 are taken over the corners and parameters that each row runs, and Typ is the
