@@ -182,10 +182,13 @@ too low for Mz to conduct, a wake bypass ties the inner plate of Cc to VOUT.
 
 A timer of about 75 nA into 1.4 pF starts once the lockout has released. While
 it runs, the window tail adds 2.5 uA to the amplifier tail, which doubles the
-crossover near balance. The window ends about 10 us after the internal enable.
-An inverter on the timer node then cuts the boost mirror, so its 2 uA is no
-longer drawn, and a weak keeper latches the timer until the next sleep. A load
-step inside the window recovers as it does outside.
+crossover near balance. Rows phase_margin and phase_margin_mismatch are taken
+after the window with the timer latched; inside the window the margin is lower,
+it falls below 45 deg on some mismatch samples at ff, 1.95 V and -20 C, and no
+row covers the window state. The window ends about 10 us after the internal
+enable. An inverter on the timer node then cuts the boost mirror, so its 2 uA
+is no longer drawn, and a weak keeper latches the timer until the next sleep. A
+load step inside the window recovers as it does outside.
 
 5.4 Sleep
 ~~~~~~~~~
@@ -360,67 +363,57 @@ tried are in the design notes and in signoff/pending.
      - Limit
      - Where
    * - ramp_time
-     - 13.6 us
+     - 13.28 us
      - 5 us
-     - 100 us supply ramp at fast_hot, while VIN keeps rising after 1.70 V
-   * - wake_overshoot
-     - 5.01%
-     - 5%
-     - 0.1 mA at slow_cold
-   * - wake_overshoot_mismatch
-     - 5.79%
-     - 5%
-     - 0.1 mA at slow_cold, 28 of 180 samples over
-   * - wake_mismatch
-     - 5.23 us
-     - 5 us
-     - 0.1 mA at fast_hot, 5 of 180 samples over
-   * - rewake_mismatch
-     - 5.17 us
-     - 5 us
-     - 0.1 mA at fast_hot after 3 us of sleep, 2 of 360 samples over
-   * - wake_release
-     - 5.05 us
-     - 5 us
-     - 5 mA released 2.5 us after EN at fast_hot
+     - 100 us supply ramp at fast_hot
    * - wake_release_mismatch
-     - 5.38 us
+     - 5.259 us
      - 5 us
-     - 1 mA released 2.5 us after EN at fast_hot, 14 of 180 samples over
+     - load released 2.5 us after EN at fast_hot
    * - rewake_release
-     - 5.18 us
+     - 5.130 us
      - 5 us
      - EN falling 20 ns after a 5 to 0.1 mA release, at slow_cold
    * - rewake_release_mismatch
-     - 5.66 us
+     - 5.484 us
      - 5 us
-     - EN falling 50 ns after the release, 27 of 90 samples over
+     - EN falling 50 ns after the release, at slow_cold
    * - detector_knee
-     - 3.02%
-     - 3%
-     - outer edge of mean and 3 sigma at fast_hot
+     - 0.2974%
+     - 0.3%
+     - inner edge of mean and 3 sigma at slow_cold
+   * - sink_knee
+     - 0.1236%
+     - 0.3%
+     - inner edge of mean and 3 sigma at slow_cold
    * - psrr_10k (stretch)
-     - 18.8 dB
+     - 18.73 dB
      - 25 dB
-     - 5 mA at fast_hot, where the loop gain at 10 kHz is only about 8.7
+     - 5 mA at fast_hot
 
-The slow light-load wake-ups fall at fast_hot, where the boosts are weakest,
-and the overshoots at slow_cold, where they are strongest, so a change of boost
-size moves one past its limit as it brings the other in. A re-wake just after
-a release starts with VOUT near 1.54 V and PG clamped at VIN, and the boosts
-pull PG down only once VOUT has fallen below target.
+On the 100 us ramp VIN keeps rising at 19.5 mV/us after 1.70 V, PG must follow
+it through Cc, and the pair needs an error near 1.2% for that current, so VOUT
+enters the band only when the ramp stops; the 10 us ramp, and the 100 us ramp
+at slow_cold, meet ramp_time. In wake_release_mismatch a release at the end of
+the wake ramp leaves a 0.1 mA wake-up at fast_hot, where the boosts are
+weakest. In rewake_release and rewake_release_mismatch VOUT starts about 9%
+high with PG clamped at VIN, falls at the load's rate and dips once the boosts
+pull PG down, and the rest is left to the linear loop. The overshoot sink
+starts where UBG starts, about 0.17% inside the detector's knee, and the
+detector thresholds that move both knees out slow the release rows. For
+psrr_10k the loop gain at 10 kHz is only about 8.7.
 
-ngspice pz stops at its iteration limit on the full open loop. On its linear
-small-signal equivalent it found no loop pole at 1 mA at slow_cold and stopped
-at 1 mA at fast_hot, and there the AC pole of the full open loop stands in for
-row budget_dominant_pole.
+ngspice pz stops at its iteration limit or returns spurious poles in the first
+stage on the full open loop, so the budget bench runs it on the loop's linear
+small-signal equivalent. There it found the loop pole at every load at
+slow_cold and fast_hot and stopped at its iteration limit at 1 mA at tt, where
+the AC pole of the full open loop stands in for row budget_dominant_pole.
 
-At the process and passive crossings (VILMO at the Crossings) ramp_time misses
-wherever VIN ends high, the light-load wake-up rows miss at sf_cold and at the
-fs and passive crossings by up to 0.8 us or 0.5%, and at sf_cold the overshoot
-detector's knee lies beyond 2.65% above balance. The duty-cycle records (VILMO
-Duty-Cycle Records) were made before the amplifier change of the review of the
-drawn regulator and have not been run again.
+At the process and passive crossings (VILMO at the Crossings, commit b2b317c)
+ramp_time misses on the 100 us ramp at tt (5.77 us), sf_hot (13.24 us), fs_hot
+(12.90 us) and ff_passives_high (13.32 us), and rewake_release at ss_hot_low
+(5.56 us). Every other row holds at every crossing, wake_time, wake_overshoot
+and wake_release included (4.56 us and 4.66% at most).
 
-The digital LDO that shares the error budget is a later product and is not
-started.
+VILMO-D, the digital LDO that shares the error budget, is described in the
+README, section 6 (VILMO-D, the Digital LDO).

@@ -395,8 +395,8 @@ the README, with the run that made them.
 
 The amplifier of the repairs was reviewed after it landed, with its benches,
 notes and pending list read beside 30 samples of the knees bench at each
-corner. The four findings are listed in the following table with the fix now
-in the circuit and the rows that cover each. Their figures are in the results
+corner. The five findings are listed in the following table with the fix now
+made and the rows that cover each. Their figures are in the results
 table of the README, with the run that made them.
 
 .. list-table::
@@ -457,6 +457,12 @@ table of the README, with the run that made them.
        ``make records`` was run on the present model.
      - Rows model_undershoot and model_wake, the bias_diode_wide fault, and
        VILMO Duty-Cycle Records.
+   * - 34
+     - Rows phase_margin and phase_margin_mismatch are taken after the boost
+       window, with the timer latched; inside it the margin is lower.
+     - low
+     - VILMO Capless LDO on SKY130, section 5.3, states this.
+     - No row covers the window state.
 
 A release late in the wake ramp and a re-wake just after a release (finding
 20) end no worse than with the amplifier of commit 280f63b, and the rows
