@@ -66,8 +66,8 @@ at L = 0.25 um bring the gap to 82 mV, which the project row wake_plate holds.
 6 Loop Gain Above Unity at 100 MHz
 ----------------------------------
 
-Plain voltage injection at FB gave |T| rising back to 1.4 at 100 MHz at 50 uA,
-because the amplifier's input capacitance loads the 57 kOhm source impedance of
+Plain voltage injection at FB gave a loop gain magnitude rising back to 1.4 at
+100 MHz at 50 uA, because the amplifier's input capacitance loads the 57 kOhm source impedance of
 the divider. The loop bench now combines a voltage and a current injection at
 the same point, which near crossover agrees with voltage injection alone.
 
