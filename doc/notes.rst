@@ -763,18 +763,18 @@ The CI run of commit 3aeafa6 did not end within its 120 minutes. On this
 machine the same fresh-clone run took about 117 minutes: VILMO's spec check
 1693 s and VILMO-D's 4860 s, one after the other. VILMO's 1,960 runs are
 short and keep eight cores busy. VILMO-D's are 38 transistor runs of 7 to 48
-minutes each, and the runs that came last in its file (ramp and PSRR, each
-near a quarter of an hour) ran on a few cores at the end while the others
-idled.
-The gate-level re-wake alone takes 48 minutes (signoff run of commit 3aeafa6,
-eight runs at once). VILMO-D's benches are now listed longest first, every
-one with a time-out, and make check runs VILMO-D's configuration beside the
-others, so that VILMO's short runs fill the cores that VILMO-D leaves idle
-and a machine with more cores runs both at once. On eight cores the total
-is still bounded by the work, about 700 CPU-minutes, of which about 500 are
-VILMO-D's whole loop on transistors. In 3 us of the wake-up deck at tt, run outside
-signoff, a 20 ns clock period cost some 115 time points, about 70 of them within
-a nanosecond of the two clock edges. There device bypass saved no time and
-moved the wake ramp by about 12 mV, where a change of the largest step alone
-moved it by under 1 mV, and the Gear method took 30% more iterations, so
-neither is used on the RTL-controller benches.
+minutes each, started in the order of the rows that read them, and the rows
+that came last (ramp and PSRR, each run near a quarter of an hour) ran on a
+few cores at the end while the others idled. The gate-level re-wake alone
+takes 48 minutes (signoff run of commit 3aeafa6, eight runs at once).
+VILMO-D's rows are now listed longest run first, every bench has a
+time-out, and make check runs VILMO-D's configuration beside the others, so
+that VILMO's short runs fill the cores that VILMO-D leaves idle and a
+machine with more cores runs both at once. On eight cores the total is
+still bounded by the work, about 700 CPU-minutes, of which about 500 are
+VILMO-D's whole loop on transistors. In 3 us of the wake-up deck at tt, run
+outside signoff, a 20 ns clock period cost some 115 time points, about 70 of
+them within a nanosecond of the two clock edges. There device bypass saved
+no time and moved the wake ramp by about 12 mV, where a change of the
+largest step alone moved it by under 1 mV, and the Gear method took 30% more
+iterations, so neither is used on the RTL-controller benches.
