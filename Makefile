@@ -84,20 +84,9 @@ budget: venv extracted model
 test: venv extracted model rtl synth array
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
-# VILMO-D's transistor runs take most of the time, its gate-level re-wake
-# alone about 48 minutes, while VILMO's are many short ones. VILMO-D's
-# configuration therefore runs beside the others, each with every core, and
-# its printout follows theirs. A failure of any of them fails the target.
-SLOW := signoff/vilmo_d.toml
-
+# every configuration, whole, one after the other (design note 58)
 signoff: venv extracted model rtl synth array
-	@status=0; \
-	signoff run $(SLOW) > build/signoff_slow.log 2>&1 & slow=$$!; \
-	for config in $(filter-out $(SLOW),$(CONFIGS)); do \
-	  signoff run $$config || status=1; done; \
-	wait $$slow || status=1; \
-	cat build/signoff_slow.log; exit $$status
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # process and passive crossings, outside CI, recorded in doc/crossings.md
 crossings: venv extracted

@@ -767,12 +767,14 @@ minutes each, started in the order of the rows that read them, and the rows
 that came last (ramp and PSRR, each run near a quarter of an hour) ran on a
 few cores at the end while the others idled. The gate-level re-wake alone
 takes 48 minutes (signoff run of commit 3aeafa6, eight runs at once).
-VILMO-D's rows are now listed longest run first, every bench has a
-time-out, and make check runs VILMO-D's configuration beside the others, so
-that VILMO's short runs fill the cores that VILMO-D leaves idle and a
-machine with more cores runs both at once. On eight cores the total is
-still bounded by the work, about 700 CPU-minutes, of which about 500 are
-VILMO-D's whole loop on transistors. In 3 us of the wake-up deck at tt, run
+VILMO-D's rows are now listed longest run first, and every bench has a
+time-out. Running VILMO-D's configuration beside the others, so that VILMO's
+short runs would fill the cores that VILMO-D leaves idle, was tried in a
+fresh-clone run of .ci/run on commit 40ed44c and dropped: it took 6974 s in
+all, and sharing the eight cores, VILMO's spec check took 4390 s, more than
+twice its 1693 s alone, and VILMO-D's 6914 s. The configurations run one
+after the other again. The total is bounded by the work, about 700
+CPU-minutes, of which about 500 are VILMO-D's whole loop on transistors. In 3 us of the wake-up deck at tt, run
 outside signoff, a 20 ns clock period cost some 115 time points, about 70 of
 them within a nanosecond of the two clock edges. There device bypass saved
 no time and moved the wake ramp by about 12 mV, where a change of the

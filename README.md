@@ -188,8 +188,7 @@ figures. The second makes build/venv from requirements.txt, draws the core into
 build/gds, extracts it, builds VILMO-D's controller for d_cosim and through
 Yosys, types out its switch array, runs the unit tests, then `signoff run` on
 every configuration in signoff/, which signs off both regulators, and prints
-signoff/pending. VILMO-D's configuration runs beside the others, and its
-printout comes last. CI (.ci/run) calls the second.
+signoff/pending. CI (.ci/run) calls the second.
 
 ```
 make cycle
