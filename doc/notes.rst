@@ -766,7 +766,7 @@ short and keep eight cores busy. VILMO-D's are 38 transistor runs of 7 to 48
 minutes each, started in the order of the rows that read them, and the rows
 that came last (ramp and PSRR, each run near a quarter of an hour) ran on a
 few cores at the end while the others idled. The gate-level re-wake alone
-takes 48 minutes (signoff run of commit 3aeafa6, eight runs at once).
+takes 48 minutes (signoff run of commit 3aeafa6, eight or nine runs at once).
 VILMO-D's rows are now listed longest run first, and every bench has a
 time-out. Running VILMO-D's configuration beside the others, so that VILMO's
 short runs would fill the cores that VILMO-D leaves idle, was tried in a
