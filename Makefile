@@ -84,9 +84,21 @@ budget: venv extracted model
 test: venv extracted model rtl synth array
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole, one after the other (design note 58)
+# every configuration, whole
+# VILMO-D's gate-level configuration is three long runs, the longest about
+# three quarters of an hour, so it starts first, in the background, and the
+# others' runs fill the cores beside it one configuration after the other.
+# Its printout follows theirs, and a failure of any of them fails the target
+# (design notes 58 and 59).
+LONG := signoff/vilmo_d_gl.toml
+
 signoff: venv extracted model rtl synth array
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; \
+	signoff run $(LONG) > build/signoff_long.log 2>&1 & long=$$!; \
+	for config in $(filter-out $(LONG),$(CONFIGS)); do \
+	  signoff run $$config || status=1; done; \
+	wait $$long || status=1; \
+	cat build/signoff_long.log; exit $$status
 
 # process and passive crossings, outside CI, recorded in doc/crossings.md
 crossings: venv extracted

@@ -24,6 +24,10 @@ vload_set load_set   0   pwl(
 +  59u    0.1m   59.1u  5m
 +  60u    5m     60.1u  0.1m )
 
+* KLU, ngspice's sparse solver for circuit matrices, takes about two thirds
+* of the default solver's time here, with the same figures (design note 59).
+.option klu
+
 .control
 save vout
 tran 5n 75u 0 20n

@@ -13,6 +13,10 @@ xdut      vin        0   en  vref  ibias  vout  vilmo
 vendrive  enb_drive  0   pwl(0 {vdd}  1u {vdd}  1.001u 0)
 vload_set load_set   0   dc {iload}
 
+* KLU, ngspice's sparse solver for circuit matrices, takes about two thirds
+* of the default solver's time here, with the same figures (design note 59).
+.option klu
+
 .control
 save vout xdut.xea.dm xdut.xea.tail
 tran 10n 24u 0 50n

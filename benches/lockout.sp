@@ -60,6 +60,10 @@ vload_sense  vout         load         dc 0
 bload        load         0
 +            i = v(load_set) * tanh(v(load) / 0.05)
 
+* KLU, ngspice's sparse solver for circuit matrices, takes about two thirds
+* of the default solver's time here, with the same figures (design note 59).
+.option klu
+
 .control
 save vin xdut.eni vsense#branch vload_sense#branch
 tran 10n 246u 0 50n

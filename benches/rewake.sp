@@ -22,6 +22,10 @@ vendrive  enb_drive  0   pwl(
 vload_set load_set   0   dc 0
 rload     vout       0   {1.40/iload}
 
+* KLU, ngspice's sparse solver for circuit matrices, takes about two thirds
+* of the default solver's time here, with the same figures (design note 59).
+.option klu
+
 .control
 save vin en vout
 

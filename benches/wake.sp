@@ -16,6 +16,10 @@ vendrive  enb_drive  0   pwl(0 {vdd}  2u {vdd}  2.001u 0)
 vload_set load_set   0   dc 0
 rload     vout       0   {1.40/iload}
 
+* KLU, ngspice's sparse solver for circuit matrices, takes about two thirds
+* of the default solver's time here, with the same figures (design note 59).
+.option klu
+
 .control
 save vin en vout xdut.xpass.cz
 tran 5n 22u 0 10n

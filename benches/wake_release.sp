@@ -19,6 +19,10 @@ vload_set load_set   0   pwl(
 +  0                {iload}
 +  {2u + release}   {iload}  {2.1u + release}  0.1m )
 
+* KLU, ngspice's sparse solver for circuit matrices, takes about two thirds
+* of the default solver's time here, with the same figures (design note 59).
+.option klu
+
 .control
 save vin en vout
 

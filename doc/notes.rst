@@ -780,3 +780,35 @@ them within a nanosecond of the two clock edges. There device bypass saved
 no time and moved the wake ramp by about 12 mV, where a change of the
 largest step alone moved it by under 1 mV, and the Gear method took 30% more
 iterations, so neither is used on the RTL-controller benches.
+
+59 CI Time Cut by Solver Settings and One Run for Each Wake-Up
+--------------------------------------------------------------
+
+The CI run of commit 3d62acb did not end within its 120 minutes either. The
+runs of the RTL-controller benches had far more time points than their
+circuit needs: ngspice cuts the truncation-error tolerance trtol from 7 to 1
+whenever a netlist holds XSPICE devices, as the d_cosim instance and its
+bridges are. With the option xtrtol=7 (benches/d_ctrl_rtl.spice) 3 us of the
+wake-up deck at tt, 1 mA, took 8,618 time points and 35,574 Newton
+iterations, against 16,874 and 60,727, and 86 s against 126 s alone on one
+core; VOUT moved by 0.72 mV at most over the record (run outside signoff).
+VILMO's transistor decks ran on ngspice's default solver: with KLU a re-wake,
+a duty cycle, a lockout sweep, a settled accuracy and a release wake-up run
+at fast_hot or tt took 0.66 to 0.86 of their time, with every printed figure
+equal to the last digit (runs outside signoff, copies of the run folders of
+signoff/vilmo.toml on commit 3d62acb). The decks of the seven longest VILMO
+benches now set KLU; the loop and rz-gm benches, which rely on the operating
+point, keep the default solver.
+
+The wake-up bench d_wake repeated the first 9 us of d_steady at the loads
+they share, so d_steady now is the wake-up deck (EN at 1 us, 9 us in all)
+and takes the limit cycle and the error over its last 2 us, and the wake-up
+rows read it. The shutdown bench lets EN fall after 1 us awake instead of
+2 us, since each microsecond of the clocked controller on its cells'
+transistors takes about 5 minutes: 3.2 us of the old deck took 12.8 minutes
+alone on one core.
+
+The three gate-level benches are now a configuration of their own,
+signoff/vilmo_d_gl.toml, which make check starts first, in the background:
+its three runs take three cores for most of the run while the other
+configurations' runs, one configuration after the other, fill the rest.
