@@ -795,8 +795,8 @@ core; VOUT moved by 0.72 mV at most over the record (run outside signoff).
 VILMO's transistor decks ran on ngspice's default solver: with KLU a re-wake,
 a duty cycle, a lockout sweep, a settled accuracy and a release wake-up run
 at fast_hot or tt took 0.66 to 0.86 of their time, with every printed figure
-equal to the last digit (runs outside signoff, copies of the run folders of
-signoff/vilmo.toml on commit 3d62acb). The decks of the seven longest VILMO
+equal to the last digit (runs outside signoff, on copies of run folders of
+signoff/vilmo.toml whose inputs are those of commit 3d62acb). The decks of the seven longest VILMO
 benches now set KLU; the loop and rz-gm benches, which rely on the operating
 point, keep the default solver.
 
