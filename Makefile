@@ -84,21 +84,27 @@ budget: venv extracted model
 test: venv extracted model rtl synth array
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
-# VILMO-D's gate-level configuration is three long runs, the longest about
-# three quarters of an hour, so it starts first, in the background, and the
-# others' runs fill the cores beside it one configuration after the other.
-# Its printout follows theirs, and a failure of any of them fails the target
-# (design notes 58 and 59).
-LONG := signoff/vilmo_d_gl.toml
+# every configuration, whole, the three families of runs side by side
+# VILMO-D's runs are memory-bound: eight at once each took 1.8 times as long
+# as one alone, against 1.2 times for VILMO's, and four of each at once 1.17
+# and 1.1 times (design note 59). The VILMO-D configurations therefore run
+# beside VILMO's, each with a share of the runs at once: the gate-level one
+# (two long runs) 2, the RTL one 5, and VILMO's and vilmo_core's, one after
+# the other, 4, which leaves nine at once when the gate-level runs end. Each
+# background printout follows the foreground's, and a failure of any run
+# fails the target.
+GATE_LEVEL := signoff/vilmo_d_gl.toml
+RTL        := signoff/vilmo_d.toml
 
 signoff: venv extracted model rtl synth array
 	@status=0; \
-	signoff run $(LONG) > build/signoff_long.log 2>&1 & long=$$!; \
-	for config in $(filter-out $(LONG),$(CONFIGS)); do \
-	  signoff run $$config || status=1; done; \
-	wait $$long || status=1; \
-	cat build/signoff_long.log; exit $$status
+	signoff run -j 2 $(GATE_LEVEL) > build/signoff_gl.log 2>&1 & gl=$$!; \
+	signoff run -j 5 $(RTL) > build/signoff_rtl.log 2>&1 & rtl=$$!; \
+	for config in $(filter-out $(GATE_LEVEL) $(RTL),$(CONFIGS)); do \
+	  signoff run -j 4 $$config || status=1; done; \
+	wait $$rtl || status=1; cat build/signoff_rtl.log; \
+	wait $$gl || status=1; cat build/signoff_gl.log; \
+	exit $$status
 
 # process and passive crossings, outside CI, recorded in doc/crossings.md
 crossings: venv extracted

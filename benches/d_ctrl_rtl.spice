@@ -8,13 +8,6 @@
 * by make rtl into build/vilmo_d/vilmo_d_ctrl.vvp. Its wrapper passes the 79
 * drives in three ports of at most 32 bits, which d_cosim joins into the one
 * output vector below.
-
-* The bridges and d_cosim are XSPICE devices, for which ngspice cuts the
-* truncation-error tolerance trtol from SPICE's 7 to 1. xtrtol puts the 7
-* back for the analog loop: it halves the time points of a clock period, and
-* VOUT of 3 us of the wake-up at tt moved by under 1 mV (design note 59).
-.option xtrtol=7
-
 .subckt vilmo_d_ctrl VPWR VGND clk rst_n below far_below far_above
 +  C63 C62 C61 C60 C59 C58 C57 C56 C55 C54 C53 C52 C51 C50 C49 C48
 +  C47 C46 C45 C44 C43 C42 C41 C40 C39 C38 C37 C36 C35 C34 C33 C32

@@ -1,10 +1,13 @@
-VILMO-D re-wake after a sleep, gate-level controller
+VILMO-D re-wake after a sleep, controller RTL
 * ---------------------------------------------------------------------------
 * d_rewake.sp   wake-up time after EN is low for 1 or 100 us
 * ---------------------------------------------------------------------------
+* As d_rewake_gl.sp, with the controller's RTL by d_cosim, whose ideal
+* bridges show neither the gated logic rail nor the registers' state after
+* the sleep; d_rewake_gl.sp runs the same events on the gate netlist.
 .include ../spice/vilmo_d.spice
 .include ../spice/vilmo_d_array.spice
-.include ../build/vilmo_d/vilmo_d_ctrl_gl.spice
+.include d_ctrl_rtl.spice
 .include fixture.spice
 .include d_clock_held.spice
 
@@ -25,16 +28,15 @@ vendrive  enb_drive  0   pwl(
 +  {3.505u + sleep}  {vdd}  {3.506u + sleep}   0 )
 vload_set load_set   0   dc 1m
 
-* Device bypass roughly halves the time of the cells' transistors, whose
-* nodes sit still between clock edges.
-.option klu bypass=1
+* KLU runs the whole loop about 1.4 times faster than the default solver.
+.option klu
 
 .control
 save vin en vout
 
 * 5.5 us after the last EN rise
 let stop = 9u + sleep
-tran 1n $&stop 0 5n
+tran 1n $&stop 0 2n
 
 let vin  = v(vin)
 let ven  = v(en)

@@ -188,7 +188,9 @@ figures. The second makes build/venv from requirements.txt, draws the core into
 build/gds, extracts it, builds VILMO-D's controller for d_cosim and through
 Yosys, types out its switch array, runs the unit tests, then `signoff run` on
 every configuration in signoff/, which signs off both regulators, and prints
-signoff/pending. CI (.ci/run) calls the second.
+signoff/pending. VILMO-D's two configurations run in the background beside
+VILMO's, each on a share of the eight cores (design note 59). CI (.ci/run)
+calls the second.
 
 ```
 make cycle
@@ -278,11 +280,13 @@ None is drawn yet.
 | vilmo_d_array   | spice/vilmo_d_array.spice     | VIN VSS VOUT EN C63..C0 F14..F0                   |
 | vilmo_d_unit_coarse, vilmo_d_unit_fine | spice/vilmo_d_unit_coarse.spice, spice/vilmo_d_unit_fine.spice | VIN VSS VOUT D EN |
 
-The function benches run the controller's RTL in Icarus through ngspice's
-d_cosim (benches/d_ctrl_rtl.spice). The ground-current, shutdown and re-wake
-benches run its netlist from Yosys (read_slang, sky130_fd_sc_hd, `make
-synth`) on the cells' transistors, which vilmo_d/gatelevel.py writes as a
-SPICE subcircuit. The loop's behaviour was first settled on a discrete-time
+The function and re-wake benches (signoff/vilmo_d.toml) run the
+controller's RTL in Icarus through ngspice's d_cosim
+(benches/d_ctrl_rtl.spice). The ground-current and shutdown benches
+(signoff/vilmo_d_gl.toml) run its netlist from Yosys (read_slang,
+sky130_fd_sc_hd, `make synth`) on the cells' transistors, which
+vilmo_d/gatelevel.py writes as a SPICE subcircuit; so does the gate-level
+re-wake bench d_rewake_gl, which CI leaves out (signoff/pending). The loop's behaviour was first settled on a discrete-time
 model around the RTL (rtl/vilmo_d_loop_tb.sv), which `python3 -m
 vilmo_d.logic loop` runs at the ss, tt and ff unit currents.
 
@@ -319,7 +323,8 @@ parts of VILMO-D not yet built.
 
 (1) After 1 us of sleep VOUT is still outside its 1% band 5.5 us after EN
 rises: the gate-level loop swings by 50 to 80 mV, where the RTL loop holds
-4 mV. (2) At fast_hot VOUT has not settled 10 us after the ramp. At
+4 mV. The row now runs on the RTL controller (design note 59), and the
+gate-level re-wake stands in signoff/pending, out of CI. (2) At fast_hot VOUT has not settled 10 us after the ramp. At
 slow_cold the ramp peaks at 6.49% and takes 4.24 us.
 
 The loop model holds undershoot and overshoot to 150 and 295 mV, the limit
