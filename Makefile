@@ -86,8 +86,8 @@ test: venv extracted model rtl synth array
 
 # every configuration, whole, the three families of runs side by side
 # VILMO-D's runs are memory-bound: eight at once each took 1.8 times as long
-# as one alone, against 1.2 times for VILMO's, and four of each at once 1.17
-# and 1.1 times (design note 59). The VILMO-D configurations therefore run
+# as one beside one other, and four beside four of VILMO's 1.17 times, while
+# VILMO's took 1.2 and 1.1 times as long as alone (design note 59). The VILMO-D configurations therefore run
 # beside VILMO's, each with a share of the runs at once: the gate-level one
 # (two long runs) 2, the RTL one 5, and VILMO's and vilmo_core's, one after
 # the other, 4, which leaves nine at once when the gate-level runs end. Each

@@ -784,12 +784,13 @@ iterations, so neither is used on the RTL-controller benches.
 59 CI Time: Memory-Bound Runs Side by Side, KLU for VILMO
 ---------------------------------------------------------
 
-The CI run of commit 3d62acb did not end within its 120 minutes either. Four
-copies of the first 3 us of VILMO-D's wake-up deck at tt took 1.17 times as
-long as one alone when four of VILMO's re-wake runs shared the cores with
-them, but eight copies at once took 1.8 times as long; eight of VILMO's
-re-wake runs at once took 1.2 times as long as one (runs outside signoff,
-copies of run folders). VILMO-D's runs thus behave as bound by memory (a
+The CI run of commit 3d62acb did not end within its 120 minutes either.
+Four copies of the first 3 us of VILMO-D's wake-up deck at tt (with the
+xtrtol of the last paragraph) took 101 s each while four of VILMO's re-wake
+runs shared the cores, and eight copies at once 156 s each, against 86 s
+with one other run beside. Eight of VILMO's re-wake runs at once took 10.4 s
+each, four beside the wake-up decks 9.5 s, and one alone 8.6 s (runs outside
+signoff, on copies of run folders). VILMO-D's runs thus behave as bound by memory (a
 gate-level run held 2.6 GB), and VILMO's small ones as bound by the cores.
 make check therefore runs VILMO-D's two configurations beside VILMO's, each
 on a share of the cores.
