@@ -87,19 +87,19 @@ test: venv extracted model rtl synth array
 # every configuration, whole, the three families of runs side by side
 # VILMO-D's runs are memory-bound: eight at once each took 1.8 times as long
 # as one beside one other, and four beside four of VILMO's 1.17 times, while
-# VILMO's took 1.2 and 1.1 times as long as alone (design note 59). The VILMO-D configurations therefore run
-# beside VILMO's, each with a share of the runs at once: the gate-level one
-# (two long runs) 2, the RTL one 5, and VILMO's and vilmo_core's, one after
-# the other, 4, which leaves nine at once when the gate-level runs end. Each
-# background printout follows the foreground's, and a failure of any run
-# fails the target.
+# VILMO's took 1.2 and 1.1 times as long as alone (design note 59). The
+# VILMO-D configurations therefore run beside VILMO's: the gate-level one
+# (two long runs) with 2 runs at once, VILMO's and vilmo_core's, one after
+# the other, with 4, and the RTL one, the most work, with 8, so that it keeps
+# every core busy once the others end. Each background printout follows the
+# foreground's, and a failure of any run fails the target.
 GATE_LEVEL := signoff/vilmo_d_gl.toml
 RTL        := signoff/vilmo_d.toml
 
 signoff: venv extracted model rtl synth array
 	@status=0; \
 	signoff run -j 2 $(GATE_LEVEL) > build/signoff_gl.log 2>&1 & gl=$$!; \
-	signoff run -j 5 $(RTL) > build/signoff_rtl.log 2>&1 & rtl=$$!; \
+	signoff run -j 8 $(RTL) > build/signoff_rtl.log 2>&1 & rtl=$$!; \
 	for config in $(filter-out $(GATE_LEVEL) $(RTL),$(CONFIGS)); do \
 	  signoff run -j 4 $$config || status=1; done; \
 	wait $$rtl || status=1; cat build/signoff_rtl.log; \
