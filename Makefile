@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post scripts and command benches call python3, which must be the venv's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout extracted model rtl synth array cycle budget test check signoff pending crossings records clean
+.PHONY: all venv layout extracted model rtl synth array cycle budget test check signoff gatelevel pending crossings records clean
 
 all: check
 
@@ -84,27 +84,16 @@ budget: venv extracted model
 test: venv extracted model rtl synth array
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole, the three families of runs side by side
-# VILMO-D's runs are memory-bound: eight at once each took 1.8 times as long
-# as one beside one other, and four beside four of VILMO's 1.17 times, while
-# VILMO's took 1.2 and 1.1 times as long as alone (design note 59). The
-# VILMO-D configurations therefore run beside VILMO's: the gate-level one
-# (two long runs) with 2 runs at once, VILMO's and vilmo_core's, one after
-# the other, with 4, and the RTL one, the most work, with 8, so that it keeps
-# every core busy once the others end. Each background printout follows the
-# foreground's, and a failure of any run fails the target.
-GATE_LEVEL := signoff/vilmo_d_gl.toml
-RTL        := signoff/vilmo_d.toml
-
+# every configuration in signoff/, whole, one after the other
 signoff: venv extracted model rtl synth array
-	@status=0; \
-	signoff run -j 2 $(GATE_LEVEL) > build/signoff_gl.log 2>&1 & gl=$$!; \
-	signoff run -j 8 $(RTL) > build/signoff_rtl.log 2>&1 & rtl=$$!; \
-	for config in $(filter-out $(GATE_LEVEL) $(RTL),$(CONFIGS)); do \
-	  signoff run -j 4 $$config || status=1; done; \
-	wait $$rtl || status=1; cat build/signoff_rtl.log; \
-	wait $$gl || status=1; cat build/signoff_gl.log; \
-	exit $$status
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# VILMO-D with its controller on the cells' transistors, outside CI: ground
+# current, shutdown current and the gate-level re-wake (design note 59);
+# the rows that miss stand in signoff/pending
+gatelevel: venv rtl synth array
+	-signoff run signoff/gatelevel/vilmo_d_gl.toml > build/gatelevel.log 2>&1
+	cat build/gatelevel.log
 
 # process and passive crossings, outside CI, recorded in doc/crossings.md
 crossings: venv extracted

@@ -482,7 +482,7 @@ design and the bench or run that shows each case. The loop model bench
 ss, tt and ff unit currents and then two stand-in controllers of the plan's
 first version, whose figures it prints with the prefixes ``tap_`` and
 ``integrator_``. The transistor figures come from signoff/vilmo_d.toml with
-the RTL controller through d_cosim, or from signoff/vilmo_d_gl.toml with its
+the RTL controller through d_cosim, or from signoff/gatelevel/vilmo_d_gl.toml with its
 synthesised netlist on the cells' transistors where the table says gate
 level.
 

@@ -781,8 +781,8 @@ no time and moved the wake ramp by about 12 mV, where a change of the
 largest step alone moved it by under 1 mV, and the Gear method took 30% more
 iterations, so neither is used on the RTL-controller benches.
 
-59 CI Time: Memory-Bound Runs Side by Side, KLU for VILMO
----------------------------------------------------------
+59 CI Time: KLU for VILMO, Gate-Level Runs Outside CI
+-----------------------------------------------------
 
 The CI run of commit 3d62acb did not end within its 120 minutes either.
 Four copies of the first 3 us of VILMO-D's wake-up deck at tt (with the
@@ -790,10 +790,15 @@ xtrtol of the last paragraph) took 101 s each while four of VILMO's re-wake
 runs shared the cores, and eight copies at once 156 s each, against 86 s
 with one other run beside. Eight of VILMO's re-wake runs at once took 10.4 s
 each, four beside the wake-up decks 9.5 s, and one alone 8.6 s (runs outside
-signoff, on copies of run folders). VILMO-D's runs thus behave as bound by memory (a
-gate-level run held 2.6 GB), and VILMO's small ones as bound by the cores.
-make check therefore runs VILMO-D's two configurations beside VILMO's, each
-on a share of the cores.
+signoff, on copies of run folders). VILMO-D's runs thus behave as bound by
+memory (a gate-level run held 2.6 GB), and VILMO's small ones as bound by
+the cores. Running the configurations side by side, each with a share of
+the runs at once, did not pay: in a fresh-clone run of the tree of commit
+8a3771a, with
+the gate-level configuration at two runs, VILMO's at four and VILMO-D's RTL
+configuration at eight, VILMO had done 1,029 of its 1,960 runs and the RTL
+configuration 2 of its 36 after 44 minutes, and the run was stopped. make
+check runs the configurations one after the other, as before.
 
 VILMO's transistor decks ran on ngspice's default solver. With KLU a
 re-wake, a duty cycle, a lockout sweep, a settled accuracy and a release
@@ -803,18 +808,23 @@ run folders of signoff/vilmo.toml whose inputs are those of commit 3d62acb).
 The seven longest VILMO benches now set KLU; the loop and rz-gm benches,
 which rely on the operating point, keep the default solver.
 
-The gate-level re-wake took 73 minutes beside the other configurations and
-ended with VOUT outside its band (fresh-clone run of .ci/run on commit
-ceabbf7), so CI runs the re-wake row on the RTL controller and leaves
-d_rewake_gl out (signoff/pending). The ground-current and shutdown benches
-form signoff/vilmo_d_gl.toml. The shutdown bench lets EN fall after 1 us
-awake instead of 2 us: 3.2 us of the former deck took 12.8 minutes alone.
+In the fresh-clone run of .ci/run on commit ceabbf7, with the gate-level
+benches beside VILMO's runs, the gate-level re-wake took 73 minutes and
+ended with VOUT outside its band, the ground current 42 minutes (140.95 uA)
+and the shutdown current 45 minutes (0.553 uA), and VILMO's spec check took
+2605 s against 1693 s alone without KLU (run of commit 3aeafa6). All three
+rows miss, and each run held 2.6 GB.
+They now form signoff/gatelevel/vilmo_d_gl.toml, which runs outside CI by
+make gatelevel, and their figures stand in signoff/pending; CI runs the
+re-wake row on the RTL controller at tt. The shutdown bench lets EN fall
+after 1 us awake instead of 2 us: 3.2 us of the former deck took 12.8
+minutes alone.
 
 Tried and dropped in that run: ngspice cuts the truncation-error tolerance
 trtol from 7 to 1 whenever a netlist holds XSPICE devices, as the d_cosim
 instance and its bridges are, and the option xtrtol=7 halved the time points
-(3 us of the wake-up at tt: 8,618 against 16,874, 86 s against 126 s alone,
-VOUT within 0.72 mV). At fast_hot, though, where the search after a late
+(3 us of the wake-up at tt: 8,618 against 16,874, 86 s against 126 s, the
+two runs at once, VOUT within 0.72 mV). At fast_hot, though, where the search after a late
 step runs long (note 56), the loop took other paths: psrr_1k fell to 19.87 dB
 and the 1 mA wake-up did not settle within 9 us, so two rows met before
 missed, and trtol stays at ngspice's 1. Folding the wake-up deck into

@@ -188,9 +188,7 @@ figures. The second makes build/venv from requirements.txt, draws the core into
 build/gds, extracts it, builds VILMO-D's controller for d_cosim and through
 Yosys, types out its switch array, runs the unit tests, then `signoff run` on
 every configuration in signoff/, which signs off both regulators, and prints
-signoff/pending. VILMO-D's two configurations run in the background beside
-VILMO's, each on a share of the eight cores (design note 59). CI (.ci/run)
-calls the second.
+signoff/pending. CI (.ci/run) calls the second.
 
 ```
 make cycle
@@ -199,6 +197,8 @@ make check
 
 `make budget` prints the error budgets of both regulators with every block
 size and its reason.
+`make gatelevel` runs VILMO-D with its controller on the cells' transistors,
+outside CI: ground current, shutdown current and the gate-level re-wake.
 `make crossings` runs the process and passive crossings, outside CI, and
 writes the crossings table (VILMO at the Crossings). `make records` fits the
 behavioural model at tt, slow_cold and fast_hot and runs 1,000 duty cycles on
@@ -282,11 +282,11 @@ None is drawn yet.
 
 The function and re-wake benches (signoff/vilmo_d.toml) run the
 controller's RTL in Icarus through ngspice's d_cosim
-(benches/d_ctrl_rtl.spice). The ground-current and shutdown benches
-(signoff/vilmo_d_gl.toml) run its netlist from Yosys (read_slang,
-sky130_fd_sc_hd, `make synth`) on the cells' transistors, which
-vilmo_d/gatelevel.py writes as a SPICE subcircuit; so does the gate-level
-re-wake bench d_rewake_gl, which CI leaves out (signoff/pending). The loop's behaviour was first settled on a discrete-time
+(benches/d_ctrl_rtl.spice). The ground-current, shutdown and gate-level
+re-wake benches (signoff/gatelevel/vilmo_d_gl.toml, `make gatelevel`, outside
+CI) run its netlist from Yosys (read_slang, sky130_fd_sc_hd, `make synth`) on
+the cells' transistors, which vilmo_d/gatelevel.py writes as a SPICE
+subcircuit; signoff/pending gives their figures. The loop's behaviour was first settled on a discrete-time
 model around the RTL (rtl/vilmo_d_loop_tb.sv), which `python3 -m
 vilmo_d.logic loop` runs at the ss, tt and ff unit currents.
 
